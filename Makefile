@@ -1,0 +1,33 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all generated wake test pytest signoff clean
+
+all: generated wake
+
+generated: build/gen/hawref_trim.spice
+
+build/gen/hawref_trim.spice: cells/trim_netlist.py
+	mkdir -p build/gen
+	$(PYTHON) cells/trim_netlist.py --out $@
+
+wake: generated
+	$(SIGNOFF) sim signoff/hawref.toml wake_fast --corner tt --at temp=27 --at vdd=1.2
+
+test: generated pytest signoff
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: generated
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+		echo "--- $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+* trim pins at code 16, the device and its load
+
+Vtrim4 t4_src 0 {vdd}
+Vtrim3 t3_src 0 0
+Vtrim2 t2_src 0 0
+Vtrim1 t1_src 0 0
+Vtrim0 t0_src 0 0
+Rtrim4 t4_src t4 1k
+Rtrim3 t3_src t3 1k
+Rtrim2 t2_src t2 1k
+Rtrim1 t1_src t1 1k
+Rtrim0 t0_src t0 1k
+
+Xdut vdd 0 en fast t4 t3 t2 t1 t0 vref hawref
+Cload vref 0 5p
+
+.include cells/hawref.spice
+
+* enabled state, so that the operating point is the intended one and a
+* core stuck below it shows as an error
+.nodeset v(xdut.vg)={vdd-0.51} v(xdut.va)=0.63 v(xdut.tap)=0.63 v(xdut.vc)=0.57 v(vref)=0.6

@@ -1,0 +1,19 @@
+hawref supply rejection, fast mode
+
+Vsupply vdd_src 0 dc {vdd} ac 1
+Rsupply vdd_src vdd 1
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vfast fast_src 0 {vdd}
+Rfast fast_src fast 1k
+
+.include benches/code16.inc
+
+.control
+ac dec 20 1k 10meg
+meas ac gain_100k find vdb(vref) at=100k
+let psrr_fast_db = -gain_100k
+print psrr_fast_db
+.endc
+
+.end

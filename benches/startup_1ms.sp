@@ -1,0 +1,32 @@
+hawref start-up under a 1 ms supply ramp, EN high, both modes
+
+.param fastv={vdd}
+Vsupply vdd_src 0 dc {vdd} pwl(0 0 0.1u 0 1000.1u {vdd})
+Rsupply vdd_src vdd 1
+Ven en_src 0 dc {vdd} pwl(0 0 0.1u 0 1000.1u {vdd})
+Ren en_src en 1k
+Vfast fast_src 0 dc {fastv} pwl(0 0 0.1u 0 1000.1u {fastv})
+Rfast fast_src fast 1k
+
+.include benches/code16.inc
+
+* each error is taken against the enabled operating point at full supply
+.control
+op
+let final = v(vref)
+tran 50n 1002.2u 0 0.5u
+meas tran vref_end find v(vref) at=1002.1u
+let err_fast_pct = abs(vref_end / op1.final - 1) * 100
+print err_fast_pct
+
+alterparam fastv=0
+reset
+op
+let final = v(vref)
+tran 50n 1025.2u 0 0.5u
+meas tran vref_end find v(vref) at=1025.1u
+let err_lp_pct = abs(vref_end / op2.final - 1) * 100
+print err_lp_pct
+.endc
+
+.end

@@ -1,0 +1,22 @@
+hawref wake-up from EN, fast mode
+
+Vsupply vdd_src 0 {vdd}
+Rsupply vdd_src vdd 1
+Ven en_src 0 dc {vdd} pwl(0 0 1u 0 1.002u {vdd})
+Ren en_src en 1k
+Vfast fast_src 0 {vdd}
+Rfast fast_src fast 1k
+
+.include benches/code16.inc
+
+* final value: the enabled operating point, en at its dc level
+.control
+op
+wrdata final.txt v(vref)
+let vref_final_mv = v(vref) * 1000
+print vref_final_mv
+tran 2n 4u
+wrdata wake.txt v(vref)
+.endc
+
+.end
