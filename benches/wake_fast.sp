@@ -11,6 +11,7 @@ Rfast fast_src fast 1k
 
 * final value: the enabled operating point, en at its dc level
 .control
+set wr_vecnames
 op
 wrdata final.txt v(vref)
 let vref_final_mv = v(vref) * 1000

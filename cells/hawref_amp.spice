@@ -1,0 +1,50 @@
+* hawref_amp: folded-cascode error amplifier, nmos input, output on VG
+
+.subckt hawref_amp VDD VSS EN INP INM VG NBIAS NCAS
+
+* every device at one inversion coefficient, in weak inversion in both
+* modes, so that the offset holds when FAST drops the currents. mirrored
+* devices repeat the finger of their reference, because in weak inversion
+* the threshold moves with finger width and length
+
+* input pair, INP on the diode side, so VG rises with INP
+XMIP fl INP tail VSS sg13_lv_nmos w=48u l=3.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
+XMIM fr INM tail VSS sg13_lv_nmos w=48u l=3.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
+
+* tail, 17 nbias fingers
+XMTC tail NCAS tailc VSS sg13_lv_nmos w=82u l=2u ng=8 as=18.66p ad=15.58p ps=106.1u pd=85.04u
+XMT tailc NBIAS VSS VSS sg13_lv_nmos w=163.2u l=4u ng=17 as=32.45p ad=32.45p ps=179.6u pd=179.6u
+
+* folding pmos mirror, self-biased through the left cascode. the lv nmos
+* sits near zero threshold at ff and 100 C, so the mirror that turns the
+* difference into one output is pmos, and the nmos devices only carry
+* fixed currents under cascodes held by NCAS
+XMSL fl fl VDD VDD sg13_lv_pmos w=162u l=1.5u ng=18 as=33.48p ad=30.78p ps=187.4u pd=168.8u
+XMSR fr fl VDD VDD sg13_lv_pmos w=162u l=1.5u ng=18 as=33.48p ad=30.78p ps=187.4u pd=168.8u
+XMCPL nl nl fl VDD sg13_lv_pmos w=28u l=1u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+XMCPR VG nl fr VDD sg13_lv_pmos w=28u l=1u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+
+* branch current sinks, three nbias fingers each
+XMCNL nl NCAS ml VSS sg13_lv_nmos w=14.4u l=2u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
+XMCNR VG NCAS mr VSS sg13_lv_nmos w=14.4u l=2u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
+XMNL ml NBIAS VSS VSS sg13_lv_nmos w=28.8u l=4u ng=3 as=6.912p ad=6.912p ps=39.84u pd=39.84u
+XMNR mr NBIAS VSS VSS sg13_lv_nmos w=28.8u l=4u ng=3 as=6.912p ad=6.912p ps=39.84u pd=39.84u
+
+* compensation. the dominant pole is at VG, to VDD so that the mirrors'
+* VSG holds under supply steps. INM carries enough to give VA about the
+* time constant of the tap, which sees three times the source resistance,
+* so the two inputs lag together and their difference lags less
+XCC VG VDD cap_cmim w=44.7u l=44.7u
+XCA INM VSS cap_cmim w=36.5u l=36.5u
+
+* VG to VDD while disabled, so every mirror in the core is off
+XMEN VG EN VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* estimated wire loads
+Cwire_fl fl VSS 20f
+Cwire_fr fr VSS 15f
+Cwire_nl nl VSS 10f
+Cwire_tail tail VSS 10f
+Cwire_vgamp VG VSS 20f
+
+.ends hawref_amp

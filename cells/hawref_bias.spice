@@ -1,0 +1,51 @@
+* hawref_bias: mode-switched bias from mirror legs on VG
+
+.subckt hawref_bias VDD VSS EN FAST VG NBIAS NCAS
+
+* mirror legs of eight units at the core unit's current density (W/L 0.5/8
+* against 4/8), so the bias follows the core current. FAST adds seven units
+* to each
+XMLNA NBIAS VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNB nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNC nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLND nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNE nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNF nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNG nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNH nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSN NBIAS FASTB nbiasf VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+XMLCA NCAS VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCB ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCC ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCD ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCE ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCF ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCG ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCH ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSC NCAS FASTB ncasf VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* nbias diode, three amplifier fingers
+XMNB NBIAS NBIAS VSS VSS sg13_lv_nmos w=28.8u l=4u ng=3 as=6.912p ad=6.912p ps=39.84u pd=39.84u
+
+* ncas diode at about fifty times the cascodes' current density, so the
+* devices under them keep a few UT of drain voltage whatever the threshold
+XMNC NCAS NCAS VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bias lines to VSS while disabled
+XMOFN NBIAS ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOFC NCAS ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pin complements, long channels for low leakage on static pins
+XMIE ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNIE ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMIF FASTB FAST VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNIF FASTB FAST VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* estimated wire loads
+Cwire_nbias NBIAS VSS 20f
+Cwire_ncas NCAS VSS 15f
+Cwire_nbiasf nbiasf VSS 5f
+Cwire_ncasf ncasf VSS 5f
+
+.ends hawref_bias
