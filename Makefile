@@ -3,15 +3,23 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all generated wake test pytest signoff clean
+.PHONY: all generated sizing wake test pytest signoff clean
 
 all: generated wake
 
-generated: build/gen/hawref_trim.spice
+generated: build/gen/hawref_trim.spice build/gen/sizing_report.md
 
 build/gen/hawref_trim.spice: cells/trim_netlist.py
 	mkdir -p build/gen
 	$(PYTHON) cells/trim_netlist.py --out $@
+
+build/gen/sizing_report.md: $(wildcard sizing/*.py)
+	mkdir -p build/gen
+	$(PYTHON) -m sizing.report --out $@ --workdir build/sizing
+
+# renews the committed report after a change to the tool or the amplifier
+sizing: build/gen/sizing_report.md
+	cp $< sizing/report.md
 
 wake: generated
 	$(SIGNOFF) sim signoff/hawref.toml wake_fast --corner tt --at temp=27 --at vdd=1.2

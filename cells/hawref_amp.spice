@@ -2,10 +2,12 @@
 
 .subckt hawref_amp VDD VSS EN INP INM VG NBIAS NCAS
 
-* every device at one inversion coefficient, in weak inversion in both
-* modes, so that the offset holds when FAST drops the currents. mirrored
-* devices repeat the finger of their reference, because in weak inversion
-* the threshold moves with finger width and length
+* sizes from the sizing report (sizing/report.md, Devices as built). every
+* device sits near IC 0.1 in fast mode and 0.013 in low-power mode (the
+* input 0.15 and 0.019), in weak inversion in both, so that the offset holds
+* when FAST drops the currents. mirrored devices repeat their reference's
+* finger, because in weak inversion the threshold moves with finger width
+* and length
 
 * input pair, INP on the diode side, so VG rises with INP
 XMIP fl INP tail VSS sg13_lv_nmos w=48u l=3.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
@@ -13,7 +15,7 @@ XMIM fr INM tail VSS sg13_lv_nmos w=48u l=3.5u ng=4 as=12.72p ad=9.12p ps=74.12u
 
 * tail, 17 nbias fingers
 XMTC tail NCAS tailc VSS sg13_lv_nmos w=82u l=2u ng=8 as=18.66p ad=15.58p ps=106.1u pd=85.04u
-XMT tailc NBIAS VSS VSS sg13_lv_nmos w=163.2u l=4u ng=17 as=32.45p ad=32.45p ps=179.6u pd=179.6u
+XMT tailc NBIAS vsn VSS sg13_lv_nmos w=163.2u l=4u ng=17 as=32.45p ad=32.45p ps=179.6u pd=179.6u
 
 * folding pmos mirror, self-biased through the left cascode. the lv nmos
 * sits near zero threshold at ff and 100 C, so the mirror that turns the
@@ -27,8 +29,8 @@ XMCPR VG nl fr VDD sg13_lv_pmos w=28u l=1u ng=4 as=7.42p ad=5.32p ps=44.12u pd=2
 * branch current sinks, three nbias fingers each
 XMCNL nl NCAS ml VSS sg13_lv_nmos w=14.4u l=2u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
 XMCNR VG NCAS mr VSS sg13_lv_nmos w=14.4u l=2u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
-XMNL ml NBIAS VSS VSS sg13_lv_nmos w=28.8u l=4u ng=3 as=6.912p ad=6.912p ps=39.84u pd=39.84u
-XMNR mr NBIAS VSS VSS sg13_lv_nmos w=28.8u l=4u ng=3 as=6.912p ad=6.912p ps=39.84u pd=39.84u
+XMNL ml NBIAS vsn VSS sg13_lv_nmos w=28.8u l=4u ng=3 as=6.912p ad=6.912p ps=39.84u pd=39.84u
+XMNR mr NBIAS vsn VSS sg13_lv_nmos w=28.8u l=4u ng=3 as=6.912p ad=6.912p ps=39.84u pd=39.84u
 
 * compensation. the dominant pole is at VG, to VDD so that the mirrors'
 * VSG holds under supply steps. INM carries enough to give VA about the
@@ -36,6 +38,12 @@ XMNR mr NBIAS VSS VSS sg13_lv_nmos w=28.8u l=4u ng=3 as=6.912p ad=6.912p ps=39.8
 * so the two inputs lag together and their difference lags less
 XCC VG VDD cap_cmim w=44.7u l=44.7u
 XCA INM VSS cap_cmim w=36.5u l=36.5u
+
+* power-down cut under every nmos source of the amplifier. at ff and 100 C
+* an lv nmos of 1 um or more leaks a few percent of its specific current at
+* VGS = 0, so the tail and sinks alone drew over 0.8 uA with EN low. the
+* minimum length has the highest threshold and leaks two decades less
+XMPD vsn EN VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
 
 * VG to VDD while disabled, so every mirror in the core is off
 XMEN VG EN VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -25,7 +25,7 @@ XMLCG ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMLCH ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSC NCAS FASTB ncasf VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* nbias diode, three amplifier fingers
+* nbias diode, three amplifier fingers (sizing report, Devices as built)
 XMNB NBIAS NBIAS VSS VSS sg13_lv_nmos w=28.8u l=4u ng=3 as=6.912p ad=6.912p ps=39.84u pd=39.84u
 
 * ncas diode at about fifty times the cascodes' current density, so the
@@ -36,11 +36,12 @@ XMNC NCAS NCAS VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28
 XMOFN NBIAS ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOFC NCAS ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* pin complements, long channels for low leakage on static pins
+* pin complements. the nmos at minimum length, whose threshold is highest,
+* for low leakage at ff and 100 C
 XMIE ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNIE ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNIE ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMIF FASTB FAST VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNIF FASTB FAST VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNIF FASTB FAST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * estimated wire loads
 Cwire_nbias NBIAS VSS 20f

@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and who read only the specification, the locked rows and the plan. Their
+findings R1 to R9 were worked by hand from the kit's model cards. The changes
+made during the first circuit (the trim tap-select tree and the amplifier's
+folding mirror) were reviewed again in the same way, and the cases of the
+second review of the plan are listed as C1 and C2. Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that
+covers it with its result so far. Every result below is from the schematic
+(estimated wire loads, no layout), from ``signoff sim`` runs of the project's
+benches at the named corners, unless the row says otherwise.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R1
+     - A start-up released at a fixed VA below 0.51 V leaves Q1 at about
+       20 pA at slow_cold, -20 C, 1.08 V, so a part with an adverse
+       amplifier offset can sit with VREF near 0.27 V.
+     - serious
+     - The detector is two npn13G2 units with their base on VA, drawing
+       against a pull-up that is strong in the zero state (gate on VA) and a
+       share of the core current (gate on VG). It releases once Q1 carries
+       about a fifth to a third of its current, at every corner.
+     - startup_fast_1us_mismatch and startup_lp_1us_mismatch at slow_cold
+       (10 samples): worst 0.017 % and 0.00004 % against 0.5 %. wake_fast at
+       slow_cold, -20 C, 1.08 V: 1.64 us.
+   * - R2
+     - A wake-up or start-up error taken against the end of the same
+       transient passes a core stuck below its operating point.
+     - serious
+     - Every error is taken against the enabled operating point of the same
+       netlist, solved from a nodeset at the intended state. The settling
+       measurement prints no figure when the record ends outside the band.
+     - The planted fault that cuts the start-up's sink from VG is listed as a
+       fault on startup_fast_1us and on wake_fast. The settling measurement's
+       tests include a stuck core, which must fail.
+   * - R3
+     - Phase margin of 40 to 45 degrees with a 2 MHz crossover, because the
+       amplifier's input sees 58 to 72 kOhm at VB.
+     - serious
+     - The loop-gain bench showed the input gate on the tap and on VA as the
+       main lag (20 degrees at typical). The crossover was lowered to about
+       0.86 MHz at typical with 3 pF of MIM on VG, 2 pF of MIM on VA matches
+       the VA time constant to the tap's, and the folding node was kept
+       light.
+     - stability at tt, slow_cold and fast_hot over -20 to 100 C and 1.08 to
+       1.32 V, codes 0, 16 and 31: fast mode 53.0 to 63.5 degrees, low-power
+       mode 77.6 to 80.4 degrees, against 50.
+   * - R4
+     - Loads in strong inversion shift the input offset by 0.25 mV sigma
+       when FAST drops the current, so vref_lp fails.
+     - serious
+     - Every amplifier device sits near one inversion coefficient in weak
+       inversion in both modes, and FAST scales every current by 8.
+     - trim at tt with 2 samples: VREF in low-power mode minus fast mode
+       -0.79 to -0.61 mV. The full ten-sample run is part of CI.
+   * - R5
+     - One Q1 unit gives 13.7 mV untrimmed sigma and steps up to 5.8 mV.
+     - serious
+     - Q1 is four instances and Q2 thirty-two. The ladder is a fixed string
+       with equal 3.0 mV steps at typical (C1 below), so the largest step
+       equals the mean.
+     - trim bench, untrimmed VREF per sample; the project rows
+       trim_reach_low and trim_reach_high.
+   * - R6
+     - The tempco table left out the core mirror, the quantisation residual
+       and the switch on-resistance.
+     - serious
+     - Four units each for MP1 and MP2 and 24 for MP3. The switches no longer
+       carry current (C1), so their on-resistance is out of the tempco.
+     - tempco_fast and tempco_lp (trim bench, ten samples a corner, in CI).
+       At tt with 2 samples: 3.9 to 15.2 ppm/C.
+   * - R7
+     - R2/R1 taken as 9 from a textbook dVBE/dT leaves 169 ppm/C.
+     - serious
+     - R2 and R4 were fitted on the netlist with every resistor rppd (R2
+       416 kOhm, R4 39.6 kOhm, R1 56.2 kOhm at code 16). See the design
+       failures, first entry.
+     - op at tt over -20 to 100 C: 599.9 to 601.2 mV at code 16.
+   * - R8
+     - The fast-mode current total was mis-added.
+     - minor
+     - Corrected in the plan.
+     - supply at tt: 28.2 uA fast, 21.3 uA low power.
+   * - R9
+     - The 30-minute aim holds only if a run averages under 50 CPU seconds.
+     - minor
+     - The trim search uses operating points and 5 C temperature steps.
+     - The README gives the time of the whole sign-off run.
+   * - C1
+     - Series PMOS trim switches in R1 cannot meet both the tempco budget and
+       1 pF on the ladder.
+     - serious
+     - Fixed by the tap-select tree: branch B's current enters at the top of
+       a fixed ladder, and a binary tree of small switches connects the
+       chosen tap to the amplifier's INP. The switches carry no DC current.
+     - stability at codes 0, 16 and 31 (above); the trim bench.
+   * - C2
+     - Steps under 2.8 mV cannot cover three sigma plus the corners, and no
+       row checks it.
+     - serious
+     - The steps are 3.0 mV, equal over the range (trim quantisation 1.5 mV).
+       Two project rows require VREF at code 2 to be at most 600 mV and at
+       code 29 at least 600 mV at three sigma of ten samples at each corner.
+     - trim_reach_low and trim_reach_high in CI. At tt with 2 samples: code
+       2 at 562.0 to 565.5 mV, code 29 at 644.6 to 649.4 mV.
+   * - T1
+     - (review of the tree) The tree's series resistance in front of the
+       input gate adds 13 to 23 degrees of loop lag, with an ideal
+       single-pole amplifier.
+     - high
+     - Measured on transistors: moving INP from the tap to VB changed the
+       phase margin by only 2 degrees at typical. The lag came from the
+       input gate on the tap and VA, fixed as in R3.
+     - stability (above).
+   * - T2
+     - (review of the tree) The contact heads of the 31 short segments give
+       a code-dependent resistor tempco, +4.5 to -8.1 ppm/C from code 16.
+     - medium
+     - Kept open. The 8 ppm/C budget line for a code-dependent term stays in
+       force. Wider segments would cut it.
+     - tempco rows at the trimmed code of each sample; not yet run at codes
+       0 and 31 by hand.
+   * - T3
+     - (review of the tree) The ladder above the tap lowers MP2's drain
+       voltage by up to 26 mV at code 31, a code-dependent mirror error of
+       0.1 % at slow_cold.
+     - low
+     - Counted in the 0.25 % mirror line, no change.
+     - tempco rows (as T2).
+   * - A1
+     - (amplifier, found in simulation) With the plan's nmos mirror at the
+       bottom of the folded cascode, the mirror sat in deep triode at
+       ff and 100 C in low-power mode, where the lv nmos is near zero
+       threshold, and VREF rose by 40 to 70 mV.
+     - serious
+     - The difference is turned into one output by a pmos mirror at the
+       folding nodes. The nmos devices only carry fixed currents under
+       cascodes held by a dense NCAS diode. See the design failures.
+     - op at fast_hot over temperature and supply: 597.6 to 603.7 mV in both
+       modes.
