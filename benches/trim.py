@@ -26,8 +26,18 @@ LOAD = "5p"
 PINS = ["t4", "t3", "t2", "t1", "t0"]
 TIMEOUT_S = 300
 BLOCKS = ["hawref_core", "hawref_trim", "hawref_amp", "hawref_bias", "hawref_startup"]
-NODESET = ".nodeset v(xdut.vg)={vdd-0.51} v(xdut.va)=0.63 v(xdut.tap)=0.63 v(xdut.vc)=0.57 v(vref)=0.6"
+# every op of a run starts from the enabled state. with the core, the start-up
+# and the amplifier's own nodes given, a cold-started op at 25 C no longer
+# lands on the false solution near 1 V that one sample of the tt run found
+NODESET = (".nodeset v(xdut.vg)={vdd-0.51} v(xdut.va)=0.63 v(xdut.vb)=0.64 v(xdut.tap)=0.63"
+           " v(xdut.vc)=0.57 v(vref)=0.6 v(xdut.xstart.x)=0.01 v(xdut.nbias)=0.15"
+           " v(xdut.ncas)=0.4 v(xdut.xamp.fl)={vdd-0.31} v(xdut.xamp.fr)={vdd-0.31}"
+           " v(xdut.xamp.nl)={vdd-0.67} v(xdut.xamp.tail)=0.43")
 KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+# the sweeps start 2 C from the trim temperature, where VREF moves by well
+# under a millivolt; more means that the sweep's first op found another solution
+START_TOLERANCE_V = 3e-3
 
 # the first operating point is solved again at the end, and a change means the draw moved
 REPEAT_TOLERANCE_V = 1e-6
@@ -176,6 +186,10 @@ class Session:
             values.append(vectors["v(vref)"][1:] if part == "down" else vectors["v(vref)"])
         if abs(starts[0] - starts[1]) > REPEAT_TOLERANCE_V:
             raise SimulationError(f"the two sweeps disagree at {TEMP_START:g} C")
+        if abs(starts[0] - values[0][0]) > START_TOLERANCE_V:
+            raise SimulationError(
+                f"the sweeps start at {starts[0] * 1e3:.2f} mV at {TEMP_START:g} C against "
+                f"{values[0][0] * 1e3:.2f} mV at {TRIM_TEMP:g} C, so one of them found another solution")
         temps, values = np.concatenate(temps), np.concatenate(values)
         order = np.argsort(temps)
         return temps[order], values[order]

@@ -31,11 +31,12 @@ Findings
      - serious
      - The detector is two npn13G2 units with their base on VA, drawing
        against a pull-up that is strong in the zero state (gate on VA) and a
-       share of the core current (gate on VG). It releases once Q1 carries
-       about a fifth to a third of its current, at every corner.
+       share of the core current (gate on VG). It releases once Q1 carries a
+       fraction of its current set by the ratio of the pull-up to the two
+       units. The fraction itself was not simulated.
      - startup_fast_1us_mismatch and startup_lp_1us_mismatch at slow_cold
-       (10 samples): worst 0.017 % and 0.00004 % against 0.5 %. wake_fast at
-       slow_cold, -20 C, 1.08 V: 1.64 us.
+       (10 samples): worst 0.022 % and 0.0001 % against 0.5 %. wake_fast at
+       slow_cold, -20 C, 1.08 V: 1.32 us.
    * - R2
      - A wake-up or start-up error taken against the end of the same
        transient passes a core stuck below its operating point.
@@ -64,36 +65,40 @@ Findings
      - serious
      - Every amplifier device sits near one inversion coefficient in weak
        inversion in both modes, and FAST scales every current by 8.
-     - trim at tt with 2 samples: VREF in low-power mode minus fast mode
-       -0.79 to -0.61 mV. The full ten-sample run is part of CI.
+     - trim at all three corners, 1.08 to 1.32 V, 10 samples each: VREF in
+       low-power mode minus fast mode -1.44 to -0.45 mV; vref_lp 597.5 to
+       600.9 mV against 596 to 604 mV.
    * - R5
      - One Q1 unit gives 13.7 mV untrimmed sigma and steps up to 5.8 mV.
      - serious
      - Q1 is four instances and Q2 thirty-two. The ladder is a fixed string
        with equal 3.0 mV steps at typical (C1 below), so the largest step
        equals the mean.
-     - trim bench, untrimmed VREF per sample; the project rows
-       trim_reach_low and trim_reach_high.
+     - trim bench, 90 runs: untrimmed VREF 587.7 to 610.6 mV, trimmed code
+       13 to 20; the project rows trim_reach_low and trim_reach_high (C2).
    * - R6
      - The tempco table left out the core mirror, the quantisation residual
        and the switch on-resistance.
      - serious
      - Four units each for MP1 and MP2 and 24 for MP3. The switches no longer
        carry current (C1), so their on-resistance is out of the tempco.
-     - tempco_fast and tempco_lp (trim bench, ten samples a corner, in CI).
-       At tt with 2 samples: 3.9 to 15.2 ppm/C.
+     - tempco_fast and tempco_lp, ten samples at each corner: at most
+       52.6 ppm/C (fast_hot, 1.08 V, sample 10) against 60. Before R2 was
+       lengthened by 0.3 % the worst was 61.8 ppm/C (slow_cold, 1.08 V).
    * - R7
      - R2/R1 taken as 9 from a textbook dVBE/dT leaves 169 ppm/C.
      - serious
      - R2 and R4 were fitted on the netlist with every resistor rppd (R2
        416 kOhm, R4 39.6 kOhm, R1 56.2 kOhm at code 16). See the design
        failures, first entry.
-     - op at tt over -20 to 100 C: 599.9 to 601.2 mV at code 16.
+     - op at code 16: 599.2 mV at tt, 27 C, 1.2 V; 595.9 to 602.5 mV over
+       all corners and points. The trim bench's mean slope at 1.2 V, which
+       led to the 0.3 % change of R2, is in the design failures.
    * - R8
      - The fast-mode current total was mis-added.
      - minor
      - Corrected in the plan.
-     - supply at tt: 28.2 uA fast, 21.3 uA low power.
+     - supply at tt: 27.9 uA fast, 21.3 uA low power.
    * - R9
      - The 30-minute aim holds only if a run averages under 50 CPU seconds.
      - minor
@@ -114,8 +119,8 @@ Findings
      - The steps are 3.0 mV, equal over the range (trim quantisation 1.5 mV).
        Two project rows require VREF at code 2 to be at most 600 mV and at
        code 29 at least 600 mV at three sigma of ten samples at each corner.
-     - trim_reach_low and trim_reach_high in CI. At tt with 2 samples: code
-       2 at 562.0 to 565.5 mV, code 29 at 644.6 to 649.4 mV.
+     - trim_reach_low and trim_reach_high, ten samples at each corner: code
+       2 at most 575.6 mV and code 29 at least 616.8 mV at three sigma.
    * - T1
      - (review of the tree) The tree's series resistance in front of the
        input gate adds 13 to 23 degrees of loop lag, with an ideal

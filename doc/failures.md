@@ -35,3 +35,114 @@ instance (`selft=0`) as well: at about 1 uA per unit it heats the junction by
 under 10 mK, and the PDK's self-heating node is known to stall the solver near
 zero current, which every start-up passes through. That second point was not
 tried separately here.
+
+## Current ratios lost to drain voltage and finger width in weak inversion
+
+The first amplifier had pmos sources on a PBIAS line and a tail on NBIAS,
+with the ratios set by widths of unequal fingers. At tt, 27 C the tail drew
+10 uA where 4.5 uA was intended, because the lv nmos gains about a fifth of
+its current per 0.3 V of drain voltage in weak inversion even at L = 4 um, and
+because devices of unequal finger width sit at unequal thresholds. The tail
+then took more than both sources could give, the folding nodes collapsed and
+VREF sat at 993 mV (op bench, tt). Every mirror now repeats its reference's
+finger, the nmos devices that set currents sit under cascodes, and the
+reference diodes see drain voltages close to those of their copies.
+
+## Nmos mirror in triode at the fast corner in low-power mode
+
+With the plan's nmos mirror at the bottom of the folded cascode, VREF rose by
+40 to 70 mV at 100 C in low-power mode (op bench, tt and fast_hot) and by 5 to
+12 mV in fast mode. At ff and 100 C a long lv nmos at IC 0.02 has a VGS of
+about 10 mV, so a self-biased mirror held its devices at one UT of drain
+voltage. The sizing tool's leakage-floor table flagged the same device. The
+difference is now taken by a pmos mirror at the folding nodes, and the nmos
+devices only carry fixed currents under cascodes whose gate comes from a dense
+NCAS diode, which keeps their drains a few UT up whatever the threshold. The
+op bench then gave 597.6 to 603.7 mV at all three corners in both modes.
+
+## Phase margin lost to the input gate
+
+The first complete loop gave 20 to 34 degrees in fast mode (stability bench,
+tt over -20 to 100 C), and the wake-up rang into a limit cycle with the
+start-up. Taking INP from VB instead of the tap changed the margin by only 2
+degrees. A quarter-size input pair gave 20 degrees back, so the lag came from
+the input gate on the tap and on VA, which see 70 and 24 kOhm. 2 pF of MIM on
+VA, which makes VA as slow as the tap so that their difference lags less, 3 pF
+of MIM on VG, which lowers the unity gain to about 0.86 MHz at typical, and a
+smaller fold and input together gave 53.0 to 63.5 degrees at all three
+corners.
+
+## Start-up fired again after the wake-up
+
+At fast_hot, -20 C, 1.32 V the wake-up stayed outside the 0.5 % band for the
+whole 3 us after EN (wake_fast bench). The sink of about 50 uA drove VG so far
+that VREF reached 1.29 V, and the pull-up of the detector, whose gate is on
+VA, was strong enough at high supply and cold to hold the release close to
+the operating point, so each small undershoot fired the start-up again. The
+sink was made 1 um long, a second detector unit halves the release fraction,
+and the pull-up was given the strength that the 1 us supply ramp at ss and
+100 C needs (with a 40 um pull-up the start-up there began only at the end of
+the ramp and missed the 0.5 % by 0.26 %). A pull-up with its source on VG was
+tried and dropped, because it discharged the detector node into VG as VG fell.
+
+## Power-down current at the fast corner
+
+With EN low the supply drew 829 nA at fast_hot, 100 C, 1.32 V (powerdown
+bench). The lv nmos of 1 um or more leaks a few percent of its specific
+current at VGS = 0 there, so the tail and sinks of the amplifier, the sink
+switch of the start-up and the nmos of every inverter conducted. An nmos cut
+of minimum length, whose threshold is the highest, now sits under every nmos
+source of the amplifier, the start-up's enable switch and the inverters' nmos
+are at minimum length, and the current is 31 nA.
+
+## Ptat bias from VA
+
+To hold the amplifier's gm over temperature its bias was taken once from an
+npn on VA, whose current is dVBE/R1. The phase margin rose to 66 to 69
+degrees, but the wake-up fell into a limit cycle with the start-up at every
+corner (wake_fast bench, 25 of 27 points gave no value). The bias then grows
+exponentially with VA during the overshoot of the start-up. The bias was put
+back on the VG mirror legs.
+
+## Search result of the sizing tool in the loop
+
+The devices that the sizing tool's search chose (IC 0.063, input 2 um long)
+gave 50.2 degrees at fast_hot, -20 C, 1.32 V in the stability bench, and one
+wake-up run at slow_cold, 27 C, 1.32 V stalled in the solver for over 18
+minutes of CPU time before it was stopped. The devices of the earlier hand
+iteration, with a 3.5 um input, a 1.5 um fold and 4 um sinks, gave 53.0
+degrees and no stall, so they were kept, and the sizing report evaluates them
+in its section on the devices as built.
+
+## False operating point in a temperature sweep
+
+In one mismatch sample at tt (seed 6, 1.2 V) the trim bench reported a box
+tempco of 5978 ppm/C. The operating point at 27 C was right (599.9 mV), but
+the first point of the temperature sweep, a fresh solve at 25 C from the
+nodeset, converged to 1014 mV and the sweep followed a false branch near
+585 mV from there. The nodeset then named only VG, VA, the tap, VC and VREF.
+It now gives the start-up's detector node, NBIAS, NCAS and the amplifier's
+folding and tail nodes as well, and the same sample gave 16.3 ppm/C. The
+trim bench also stops with an error when the sweep's start at 25 C lies more
+than 3 mV from the operating point at 27 C.
+
+## Supply-dependent slope after trim
+
+The first full trim runs (trim bench, ten samples a corner) missed the tempco
+row at slow_cold, 1.08 V, in sample 10 with 61.8 ppm/C in fast mode and
+60.4 ppm/C in low-power mode. The slopes of all samples shared a mean of
+-12.6 uV/K at 1.08 V, -6.0 at 1.2 V and -2.0 at 1.32 V (tt) around a spread of
+12.6 uV/K, so a systematic part added to the random one. R2 had been fitted
+with a stand-in amplifier. Its units were made 0.3 % longer, which moves the
+trimmed slope by about +6 uV/K, and the worst sample then gave 42.2 ppm/C at
+slow_cold and 52.6 ppm/C at fast_hot. The dependence on supply itself, about
+10 uV/K from 1.08 to 1.32 V, is still there.
+
+## Start-up sink leaking at the fast corner
+
+In low-power mode at fast_hot the trimmed slope was 13 uV/K higher than in
+fast mode, and the curve bowed by 0.7 mV (trim bench). The start-up's sink
+leaked 12 nA from VG at 100 C with its gate at 17 mV, which the low-power
+amplifier must take up with an input error. A minimum-length nmos in series
+on the same gate cut the leakage to 0.4 nA and moved VREF in low-power mode at
+fast_hot, 100 C, 1.32 V by -2.8 mV, back towards fast mode.
