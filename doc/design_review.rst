@@ -156,3 +156,42 @@ Findings
        cascodes held by a dense NCAS diode. See the design failures.
      - op at fast_hot over temperature and supply: 597.6 to 603.7 mV in both
        modes.
+   * - D1
+     - (review of the amplifier) The left branch stacks two pmos diodes, so
+       nl sits two VSG below VDD. At slow_cold, -20 C, 1.08 V in fast mode
+       the reviewer's own bench, with assumed cascode sizes, left the left
+       sink without headroom and an offset of 0.9 to 6.8 mV.
+     - medium
+     - Not changed yet. On the project's netlist at that point (op bench)
+       nl is 0.251 V, the left nmos cascode sits at 60 mV in triode and the
+       sinks at 0.191 and 0.200 V, which puts about 0.07 mV at the input by
+       hand. A low-voltage pmos cascode mirror on a PCAS line would give nl
+       one VSG more.
+     - vref_fast, vref_lp and tempco rows at slow_cold, 1.08 V, ten samples:
+       met (598.5 to 601.7 mV, at most 43.4 ppm/C). The supply-dependent
+       slope in the design failures may hold part of this effect.
+   * - D2
+     - (review of the amplifier) The amplifier sinks only the branch current
+       from VG (0.63 uA at tt in fast mode) against 3.5 uA that it can
+       source, so after the start-up releases VG falls the last 40 to 70 mV
+       slowly.
+     - medium
+     - Not changed. The wake-up is met because the start-up carries VG past
+       its final value, which no rule of the plan sizes.
+     - wake_fast at all corners: at most 1.85 us (slow_cold, 100 C, 1.08 V)
+       against 2 us, the smallest margin of any row.
+   * - D3
+     - (review of the amplifier) At ff and 100 C the NBIAS diode sits at
+       about 10 mV in low-power mode, so the amplifier draws more than an
+       eighth of its fast-mode current there.
+     - low
+     - Not changed. idd_lp is judged at typical.
+     - supply at fast_hot: 25.2 uA in low-power mode (not a row there).
+   * - D4
+     - (review of the amplifier) The random offset estimate, 0.535 mV, is
+       over the plan's 0.5 mV.
+     - low
+     - Known. The sizing report gives 0.54 mV for the devices as built and
+       explains why no set of lengths met 0.5 mV together with the input
+       capacitance and pole limits.
+     - tempco and vref_lp rows over ten samples at each corner: met.
