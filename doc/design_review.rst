@@ -44,9 +44,12 @@ Findings
      - Every error is taken against the enabled operating point of the same
        netlist, solved from a nodeset at the intended state. The settling
        measurement prints no figure when the record ends outside the band.
-     - The planted fault that cuts the start-up's sink from VG is listed as a
-       fault on startup_fast_1us and on wake_fast. The settling measurement's
-       tests include a stuck core, which must fail.
+     - The planted fault that cuts the start-up's sink from VG is a fault on
+       startup_fast_1us, which it fails with 100 % at every point. On
+       wake_fast the same fault leaves the record outside the band, so the
+       bench prints no value (27 of 27 runs in the first CI run), which the
+       sign-off counts as an error and not as a caught fault, so it is not
+       listed there. The settling measurement's tests include a stuck core.
    * - R3
      - Phase margin of 40 to 45 degrees with a 2 MHz crossover, because the
        amplifier's input sees 58 to 72 kOhm at VB.

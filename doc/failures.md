@@ -126,6 +126,11 @@ folding and tail nodes as well, and the same sample gave 16.3 ppm/C. The
 trim bench also stops with an error when the sweep's start at 25 C lies more
 than 3 mV from the operating point at 27 C.
 
+The first CI run then failed the operating point of the stability bench at
+slow_cold, -20 C, 1.32 V ("transient op failed, timestep too small"), whose
+nodeset also named the core nodes alone. It now carries the same fuller
+nodeset, and that point gave 56.7 degrees in fast mode.
+
 ## Supply-dependent slope after trim
 
 The first full trim runs (trim bench, ten samples a corner) missed the tempco
