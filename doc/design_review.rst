@@ -60,8 +60,8 @@ Findings
        the VA time constant to the tap's, and the folding node was kept
        light.
      - stability at tt, slow_cold and fast_hot over -20 to 100 C and 1.08 to
-       1.32 V, codes 0, 16 and 31: fast mode 53.0 to 63.5 degrees, low-power
-       mode 77.6 to 80.4 degrees, against 50.
+       1.32 V, codes 0, 16 and 31 (CI run): fast mode 53.0 to 63.5 degrees,
+       low-power mode 77.4 to 80.4 degrees, against 50.
    * - R4
      - Loads in strong inversion shift the input offset by 0.25 mV sigma
        when FAST drops the current, so vref_lp fails.
@@ -101,12 +101,13 @@ Findings
      - The fast-mode current total was mis-added.
      - minor
      - Corrected in the plan.
-     - supply at tt: 27.9 uA fast, 21.3 uA low power.
+     - supply at tt (CI run): 27.8 uA fast, 21.3 uA low power.
    * - R9
      - The 30-minute aim holds only if a run averages under 50 CPU seconds.
      - minor
      - The trim search uses operating points and 5 C temperature steps.
-     - The README gives the time of the whole sign-off run.
+     - The whole CI run took 5.6 minutes on 8 cores from a fresh clone,
+       299 s of it for the specification's rows.
    * - C1
      - Series PMOS trim switches in R1 cannot meet both the tempco budget and
        1 pF on the ladder.

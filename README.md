@@ -53,44 +53,43 @@ chooses the tap, which sets both the level and the PTAT slope.
 ## Results
 
 Every figure below is from the schematic, with junction areas and estimated
-wire loads and without layout, simulated in ngspice by the project's benches
-through `signoff sim signoff/hawref.toml BENCH --corner tt,slow_cold,fast_hot`
-over the points each row names. The worst value over the three corners is
-given with the place where it occurs. The whole sign-off run of CI repeats
-all of them.
+wire loads and without layout. It comes from the last whole sign-off run,
+`signoff run signoff/hawref.toml` inside `make test` on a fresh clone, which
+simulates the project's benches in ngspice at the corners tt, slow_cold and
+fast_hot over the points each row names, with ten fixed-seed mismatch samples
+where a row asks for them. The worst value is given with the place where it
+occurs.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | VREF, code 16, typical | 594 to 606 mV | 599.2 mV | tt, 1.2 V, 27 C |
 | VREF, code 16, all corners, -20 to 100 C, 1.08 to 1.32 V | 570 to 630 mV | 595.9 to 602.5 mV | fast_hot, 100 C, 1.08 V |
 | VREF untrimmed, 27 C, 10 samples (reported) | none | 587.7 to 610.6 mV | all three corners |
-| VREF after trim, fast mode, 27 C, 10 samples | 596 to 604 mV | 598.5 to 601.7 mV | slow_cold, 1.08 V |
-| VREF after trim, low-power mode, 27 C, 10 samples | 596 to 604 mV | 597.5 to 600.9 mV | tt, 1.32 V |
+| VREF after trim, fast mode, 27 C, 10 samples | 596 to 604 mV | 598.5 to 601.7 mV | slow_cold, 1.08 V, sample 3 |
+| VREF after trim, low-power mode, 27 C, 10 samples | 596 to 604 mV | 597.5 to 600.9 mV | tt, 1.32 V, sample 5 |
 | Box tempco after trim, fast mode, 10 samples | at most 60 ppm/C | 52.6 ppm/C | fast_hot, 1.08 V, sample 10 |
 | Box tempco after trim, low-power mode, 10 samples | at most 60 ppm/C | 52.5 ppm/C | fast_hot, 1.08 V, sample 10 |
 | Box tempco, stretch | at most 30 ppm/C | 52.6 ppm/C, missed | fast_hot, 1.08 V, sample 10 |
 | VREF at code 2, mean plus 3 sigma (project row) | at most 600 mV | 575.6 mV | slow_cold, 1.2 V |
 | VREF at code 29, mean minus 3 sigma (project row) | at least 600 mV | 616.8 mV | fast_hot, 1.2 V |
 | Fast-mode wake-up into 5 pF, to 0.5 % | at most 2 us | 1.85 us | slow_cold, 100 C, 1.08 V |
-| Low-power wake-up | at most 25 us | 7.60 us | slow_cold, 27 C, 1.08 V |
-| Supply current, fast mode | at most 50 uA | 27.9 uA | tt, 1.2 V, 27 C |
+| Low-power wake-up | at most 25 us | 7.62 us | slow_cold, 27 C, 1.08 V |
+| Supply current, fast mode | at most 50 uA | 27.8 uA | tt, 1.2 V, 27 C |
 | Supply current, low-power mode | at most 25 uA | 21.3 uA | tt, 1.2 V, 27 C |
-| Power-down current | at most 100 nA | 31.1 nA | fast_hot, 1.32 V, 100 C |
+| Power-down current, FAST low and high | at most 100 nA | 30.9 nA | fast_hot, 1.32 V, 100 C |
 | Phase margin, fast mode, codes 0, 16, 31 | at least 50 deg | 53.0 deg | fast_hot, -20 C, 1.32 V |
-| Phase margin, low-power mode | at least 50 deg | 77.6 deg | fast_hot, 100 C, 1.32 V |
-| Start-up error, 1 us supply ramp, fast / low-power | at most 0.5 % | 0.068 % / 0.0003 % | slow_cold, 100 C and 27 C, 1.32 V |
-| Start-up error, 1 ms supply ramp, fast / low-power | at most 0.5 % | 0.0005 % / 0.0002 % | slow_cold, 100 C, 1.32 V |
-| Start-up, 1 us ramp, slow_cold, 10 samples, fast / low-power | at most 0.5 % | 0.022 % / 0.0001 % | slow_cold, -20 C, 1.08 V |
+| Phase margin, low-power mode, codes 0, 16, 31 | at least 50 deg | 77.4 deg | fast_hot, 100 C, 1.32 V |
+| Start-up error, 1 us supply ramp, fast mode | at most 0.5 % | 0.068 % | slow_cold, 100 C, 1.32 V |
+| Start-up error, 1 us supply ramp, low-power mode | at most 0.5 % | 0.0003 % | slow_cold, 27 C, 1.32 V |
+| Start-up error, 1 ms supply ramp, fast / low-power | at most 0.5 % | 0.0005 % / 0.0002 % | slow_cold, 100 C / fast_hot, 27 C, 1.32 V |
+| Start-up, 1 us ramp, slow_cold, -20 C, 1.08 V, 10 samples, fast / low-power | at most 0.5 % | 0.022 % / 0.0001 % | samples 4 and 8 |
 | PSRR at 100 kHz, fast mode (stretch) | at least 30 dB | 35.2 dB | slow_cold |
 | Model wake-up against transistors | within 15 % | not built | |
 
-The trimmed code lay between 13 and 20 over the 90 corner, supply and sample
-runs, and VREF in low-power mode sat 0.45 to 1.44 mV below fast mode. The
-supply, power-down, stability, low-power wake-up, 1 ms start-up and PSRR
-figures come from the runs before the last two changes of the start-up and of
-R2 (a series device in the start-up's sink and R2 0.3 % longer); the others
-were run again after them. Rows that are not met yet are in `signoff/pending`
-with their reasons.
+Over the 90 trim runs the chosen code lay between 13 and 20, and VREF in
+low-power mode sat 0.45 to 1.44 mV below fast mode (trim bench, same runs).
+The model row and the parts not built yet are in `signoff/pending` with
+their reasons.
 
 ## Set-up
 
@@ -115,7 +114,9 @@ The project needs `signoff`, the sign-off tool of this workplace, on the path
 limits, with ten fixed-seed mismatch samples where a row asks for them, and
 holds each figure to the specification. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. The sign-off run time is given below for the last CI run.
+list. The last CI run on 8 cores took 5.6 minutes from a fresh clone, of
+which the specification's rows took 299 s and the planted fault 18 s. It
+ended in SIGNOFF OPEN.
 
 ## Documents
 
