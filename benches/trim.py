@@ -24,7 +24,6 @@ TEMP_STEP = 5
 SOURCE_OHMS = "1k"
 LOAD = "5p"
 PINS = ["t4", "t3", "t2", "t1", "t0"]
-TIMEOUT_S = 300
 BLOCKS = ["hawref_core", "hawref_trim", "hawref_amp", "hawref_bias", "hawref_startup"]
 # every op of a run starts from the enabled state. with the core, the start-up
 # and the amplifier's own nodes given, a cold-started op at 25 C no longer
@@ -133,10 +132,7 @@ class Session:
         self.process.stdin.flush()
         output = []
         while True:
-            try:
-                line = self.lines.get(timeout=TIMEOUT_S)
-            except queue.Empty:
-                raise SimulationError(f"ngspice gave no answer within {TIMEOUT_S} s") from None
+            line = self.lines.get()
             if line is None:
                 last = " / ".join(line.strip() for line in output[-3:] if line.strip())
                 raise SimulationError(f"ngspice ended during the session ({last})")

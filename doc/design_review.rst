@@ -10,7 +10,7 @@ second review of the plan are listed as C1 and C2. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it with its result so far. Every result below is from the schematic
 (estimated wire loads, no layout), from ``signoff sim`` runs of the project's
-benches at the named corners, unless the row says otherwise.
+benches at the named corners or from the last CI run, as the row says.
 
 Findings
 --------

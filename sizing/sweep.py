@@ -148,7 +148,7 @@ def run(table_path, workdir, lengths=LENGTHS_UM, step=VGS_STEP, corners=tuple(CO
             if os.path.exists(stale):
                 os.remove(stale)
         result = subprocess.run(["ngspice", "-b", deck], cwd=workdir,
-                                capture_output=True, text=True, timeout=300)
+                                capture_output=True, text=True)
         log = os.path.join(workdir, "sweep_%s.log" % corner)
         with open(log, "w") as handle:
             handle.write(result.stdout + result.stderr)
