@@ -16,7 +16,9 @@ op
 wrdata final.txt v(vref)
 let vref_final_mv = v(vref) * 1000
 print vref_final_mv
-tran 2n 4u
+* 4 us after EN, so that a wake-up over the 2 us limit still gives a figure
+* with 1 us of hold inside the band
+tran 2n 5u
 wrdata wake.txt v(vref)
 .endc
 
