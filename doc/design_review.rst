@@ -106,8 +106,8 @@ Findings
      - The 30-minute aim holds only if a run averages under 50 CPU seconds.
      - minor
      - The trim search uses operating points and 5 C temperature steps.
-     - The whole CI run took 5.6 minutes on 8 cores from a fresh clone,
-       299 s of it for the specification's rows.
+     - The whole CI run took 6.3 minutes on 8 cores from a fresh clone,
+       330 s of it for the specification's rows.
    * - C1
      - Series PMOS trim switches in R1 cannot meet both the tempco budget and
        1 pF on the ladder.

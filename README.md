@@ -114,8 +114,8 @@ The project needs `signoff`, the sign-off tool of this workplace, on the path
 limits, with ten fixed-seed mismatch samples where a row asks for them, and
 holds each figure to the specification. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. The last CI run on 8 cores took 5.6 minutes from a fresh clone, of
-which the specification's rows took 299 s and the planted fault 18 s. It
+list. The last CI run on 8 cores took 6.3 minutes from a fresh clone, of
+which the specification's rows took 330 s and the planted fault 22 s. It
 ended in SIGNOFF OPEN.
 
 ## Documents
