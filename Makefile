@@ -1,11 +1,12 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all generated sizing wake test pytest signoff clean
+.PHONY: all generated layout layout-png sizing wake test pytest signoff clean
 
-all: generated wake
+all: generated layout wake
 
 generated: build/gen/hawref_trim.spice build/gen/sizing_report.md
 
@@ -16,6 +17,13 @@ build/gen/hawref_trim.spice: cells/trim_netlist.py
 build/gen/sizing_report.md: $(wildcard sizing/*.py)
 	mkdir -p build/gen
 	$(PYTHON) -m sizing.report --out $@ --workdir build/sizing
+
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/hawref_core.py --out build/layout/hawref_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py --gds build/layout/hawref_core.gds --out doc/layout.png
 
 # renews the committed report after a change to the tool or the amplifier
 sizing: build/gen/sizing_report.md

@@ -149,11 +149,4 @@ XR4e n4a4 n4a5 VSS rppd w=1u l=21.72u
 XR4f n4a5 n4a6 VSS rppd w=1u l=21.72u
 XR4g n4a6 VSS VSS rppd w=1u l=21.72u
 
-* estimated wire loads
-Cwire_vg VG VSS 60f
-Cwire_va VA VSS 30f
-Cwire_vb VB VSS 30f
-Cwire_vc VC VSS 30f
-Cwire_vref VREF VSS 40f
-
 .ends hawref_core
