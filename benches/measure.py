@@ -126,6 +126,20 @@ def settling_time(time, values, final, tol, t0, hold=0.0):
     return crossing - t0
 
 
+def peak_above(time, values, final, t0):
+    """Largest excursion of the trace above final from t0 on, or zero where it never rises above final."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("peak: time and values must have the same length, two or more")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("peak: time is not increasing")
+    after = time >= t0
+    if not after.any():
+        raise MeasureError(f"peak: the record ends at {time[-1]:.6g} s, before t0 = {t0:.6g} s")
+    return max(0.0, float(values[after].max()) - final)
+
+
 # temperature coefficient
 
 def box_tempco_ppm(temps, values, t_ref=27.0):

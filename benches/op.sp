@@ -19,6 +19,19 @@ alter vfast dc=0
 op
 let vref_lp_mv = v(vref) * 1000
 print vref_lp_mv
+
+* dc line regulation, fast mode, 1.08 to 1.32 V with the pins at the supply
+alter vfast dc=1.08
+alter ven dc=1.08
+alter vsupply dc=1.08
+op
+let vref_low = v(vref)
+alter vfast dc=1.32
+alter ven dc=1.32
+alter vsupply dc=1.32
+op
+let line_reg_mv_per_v = (v(vref) - op3.vref_low) * 1000 / 0.24
+print line_reg_mv_per_v
 .endc
 
 .end

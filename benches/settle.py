@@ -3,13 +3,14 @@ import os
 import sys
 from pathlib import Path
 
-from measure import MeasureError, read_point, read_wrdata, require_increasing, settling_time
+from measure import MeasureError, peak_above, read_point, read_wrdata, require_increasing, settling_time
 
 
 def main():
     parser = argparse.ArgumentParser(description="wake-up time of VREF from the files of a wake-up deck")
     parser.add_argument("--name", default="t_wake_us", help="figure name to print")
     parser.add_argument("--t0", type=float, required=True, help="time at which EN rises (s)")
+    parser.add_argument("--peak-name", default="peak_over_mv", help="figure name of the peak above the final value")
     parser.add_argument("--tol", type=float, default=0.005, help="band around the final value, as a fraction")
     parser.add_argument("--hold", type=float, default=1e-6, help="least time inside the band at the end of the record (s)")
     parser.add_argument("--vector", default="v(vref)")
@@ -34,12 +35,14 @@ def main():
                 f"final value {final:.6g} V is not within {args.window:.0%} of {args.expect:g} V, so the core is taken as stuck")
         time, vectors = read_wrdata(folder / args.wake, [args.vector], scale="time")
         require_increasing(folder / args.wake, time, strict=False)
+        peak = peak_above(time, vectors[args.vector], final, args.t0)
         wake = settling_time(time, vectors[args.vector], final, args.tol, args.t0, args.hold)
     except MeasureError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
 
     print(f"{args.name} = {wake * 1e6:.4f}")
+    print(f"{args.peak_name} = {peak * 1e3:.3f}")
     return 0
 
 

@@ -10,7 +10,8 @@ Rfast fast_src fast 1k
 
 .include benches/code16.inc
 
-* each error is taken against the enabled operating point at full supply
+* each error and peak is taken against the enabled operating point at full
+* supply. a peak is the rise above it, zero for a start-up from below
 .control
 op
 let final = v(vref)
@@ -18,6 +19,10 @@ tran 50n 1002.2u 0 0.5u
 meas tran vref_end find v(vref) at=1002.1u
 let err_fast_pct = abs(vref_end / op1.final - 1) * 100
 print err_fast_pct
+meas tran vref_peak max v(vref)
+let rise_mv = (vref_peak - op1.final) * 1000
+let peak_fast_mv = (rise_mv + abs(rise_mv)) / 2
+print peak_fast_mv
 
 alterparam fastv=0
 reset
@@ -27,6 +32,10 @@ tran 50n 1025.2u 0 0.5u
 meas tran vref_end find v(vref) at=1025.1u
 let err_lp_pct = abs(vref_end / op2.final - 1) * 100
 print err_lp_pct
+meas tran vref_peak max v(vref)
+let rise_mv = (vref_peak - op2.final) * 1000
+let peak_lp_mv = (rise_mv + abs(rise_mv)) / 2
+print peak_lp_mv
 .endc
 
 .end

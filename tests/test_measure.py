@@ -14,7 +14,7 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 
 from measure import (  # noqa: E402
-    MeasureError, box_tempco_ppm, choose_code, loop_margins, read_point, read_wrdata, settling_time,
+    MeasureError, box_tempco_ppm, choose_code, loop_margins, peak_above, read_point, read_wrdata, settling_time,
     tian_loop_gain,
 )
 from loopgain import worst_margin  # noqa: E402
@@ -158,6 +158,53 @@ def test_settling_short_record():
     assert settling_time(time, values, 0.6, 0.005, 1e-6) == pytest.approx(200e-9 * math.log(200), rel=1e-3)
     with pytest.raises(MeasureError, match="inside the band at the end"):
         settling_time(time, values, 0.6, 0.005, 1e-6, hold=1e-6)
+
+
+# peak above the final value
+
+def test_peak_of_overshoot():
+    # the overshoot case peaks at 0.63 V, 30 mV above 0.6 V
+    time, values = wake("measure_wake_overshoot.txt")
+    assert peak_above(time, values, 0.6, 1e-6) == pytest.approx(0.030, rel=1e-6)
+
+
+def test_peak_from_below_is_zero():
+    time, values = wake("measure_wake_tau200n.txt")
+    assert peak_above(time, values, 0.6, 1e-6) == 0.0
+
+
+def test_peak_is_above_final_not_below():
+    # a dip 50 mV under the final value and a rise 10 mV over it: the peak is the rise
+    time = np.array([0, 1, 2, 3, 4]) * 1e-6
+    assert peak_above(time, [0, 0.55, 0.61, 0.6, 0.6], 0.6, 1e-6) == pytest.approx(0.010, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [
+    [0, 0.62, 0.6, 0.65, 0.6],
+    [0, 0.65, 0.6, 0.62, 0.6],
+])
+def test_peak_takes_the_higher_of_two(values):
+    time = np.array([0, 1, 2, 3, 4]) * 1e-6
+    assert peak_above(time, values, 0.6, 0.5e-6) == pytest.approx(0.050, rel=1e-9)
+
+
+def test_peak_ignores_the_record_before_t0():
+    # a glitch before EN rises is not part of the wake-up
+    time = np.array([0, 0.5, 1, 2, 3]) * 1e-6
+    assert peak_above(time, [0, 0.9, 0, 0.6, 0.6], 0.6, 1e-6) == 0.0
+
+
+def test_peak_record_ending_before_t0_fails():
+    time = np.array([0, 0.5]) * 1e-6
+    with pytest.raises(MeasureError, match="before t0"):
+        peak_above(time, [0, 0.1], 0.6, 1e-6)
+
+
+def test_peak_garbled_input_fails():
+    with pytest.raises(MeasureError, match="same length"):
+        peak_above([0, 1e-6, 2e-6], [0, 0.6], 0.6, 0.0)
+    with pytest.raises(MeasureError, match="not increasing"):
+        peak_above([0, 2e-6, 1e-6], [0, 0.6, 0.6], 0.6, 0.0)
 
 
 # box tempco
@@ -333,6 +380,15 @@ def test_settle_script(tmp_path):
     result = run_script("settle.py", tmp_path, "--t0", "1e-6", "--tol", "0.005")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["t_wake_us"] == pytest.approx(0.2 * math.log(200), rel=1e-3)
+    assert figures(result.stdout)["peak_over_mv"] == 0.0
+
+
+def test_settle_script_overshoot(tmp_path):
+    shutil.copy(CASES / "measure_wake_final.txt", tmp_path / "final.txt")
+    shutil.copy(CASES / "measure_wake_overshoot.txt", tmp_path / "wake.txt")
+    result = run_script("settle.py", tmp_path, "--t0", "1e-6", "--tol", "0.005")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["peak_over_mv"] == pytest.approx(30.0, abs=0.01)
 
 
 def test_settle_script_stuck_prints_nothing(tmp_path):
