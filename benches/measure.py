@@ -254,3 +254,26 @@ def loop_margins(freq, gain):
         "ugf_hz": 10 ** log_f,
         "dc_gain_db": float(magnitude_db[0]),
     }
+
+
+# record windows
+
+def window(time, values, start, stop):
+    """Samples of a record from start to stop, both included. The record must cover the whole window."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("window: time and values must have the same length, two or more")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("window: time is not increasing")
+    if not start < stop:
+        raise MeasureError(f"window: start {start:.6g} s is not before stop {stop:.6g} s")
+    # a slack far below any time step, for ends that were written in decimal
+    slack = 1e-9 * (stop - start)
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasureError(
+            f"window: the record from {time[0]:.6g} to {time[-1]:.6g} s does not cover {start:.6g} to {stop:.6g} s")
+    inside = (time >= start - slack) & (time <= stop + slack)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"window: fewer than two samples from {start:.6g} to {stop:.6g} s")
+    return time[inside], values[inside]
