@@ -151,3 +151,75 @@ leaked 12 nA from VG at 100 C with its gate at 17 mV, which the low-power
 amplifier must take up with an input error. A minimum-length nmos in series
 on the same gate cut the leakage to 0.4 nA and moved VREF in low-power mode at
 fast_hot, 100 C, 1.32 V by -2.8 mV, back towards fast mode.
+
+## Wake-up overshoot from a late start-up release
+
+The wake-up row was met, but VREF peaked at 1.15 V, 547 mV above its final
+value, 0.35 us after EN (wake_fast bench, tt, 1.2 V, 27 C). The start-up sink
+slews VG at about 2.5 V/us, and the detector on VA releases only once Q1
+carries its share. VA carries about 3.3 pF (the 2 pF MIM of the amplifier and
+the input gate) on a 2.5 uA branch, four times the charge per unit of current
+that VREF needs (5.1 pF on 15 uA), so when the detector releases, VG is 0.15 to
+0.3 V past its operating point and the core runs at three to six times its
+current. The amplifier then pulls VG back with its tail current alone.
+
+Changes tried on copies of the cells, each with the wake_fast bench at tt,
+1.2 V, 27 C and the stability bench at fast_hot, -20 C, 1.32 V (schematic):
+
+| Change | Peak above final (mV) | Fast-mode phase margin (deg) |
+|---|---|---|
+| none | 547 | 53.0 |
+| MIM on VA removed | 500 | 41.1 |
+| rppd of 5 to 21 kOhm between VA and INM, MIM on the amplifier side | 539 to 545 | 54.1 to 55.2 |
+| MIM between INM and INP instead of to VSS | 510 to 513 | 17.4 to 30.0 |
+| pull-up share of the core current (XMR1) removed | 549 | not run |
+| sink 3 um long instead of 1 um | 521 | not run |
+| pmos diode switched onto VG while the start-up acts | 479 to 503 | not run |
+| extra mirror units into VA while the start-up acts | 532 to 538 | not run |
+
+A run with an ideal behavioural sink that stops exactly at the operating
+value of VG, used as a reference in a scratch copy only, gave 1.10 to 1.25 us
+at tt and at slow_cold (-20 C and 100 C, 1.08 V) with no overshoot. The sink
+must therefore stop close to the final VG without waiting for VA.
+
+## Supply dependence of VREF at cold
+
+VREF moved by -4.0 mV/V from 1.08 to 1.32 V at tt, -20 C, and by +0.9 mV/V at
+100 C (op bench, code 16, schematic), which changes the trimmed slope by about
+10 uV/K across the supply range. The amplifier's two stacked pmos diodes were
+suspected first, but its input offset moved by only 17 uV over the same step.
+In a scratch copy whose output mirror drain was held at VA by an ideal source
+(its current copied into R4), the step gave -1.0 mV/V at -20 C and -0.5 mV/V
+at 100 C. Most of the dependence is therefore the drain voltage of MP1 (VA, a
+VBE) against that of MP3 (VREF, 0.6 V): at cold MP1 sits at 0.38 V of
+source-drain voltage at 1.08 V, close to the edge of saturation, where its
+output conductance is several times that of MP3. Doubling the mirror length at
+the same W/L gave -2.7 mV/V, at twice the gate capacitance on VG, which the
+wake-up cannot afford. Cascodes do not fit in 1.08 V. The effect is kept and
+printed as the line regulation of the op bench.
+
+## VREF disturbed by a change of FAST while enabled
+
+A change of FAST with EN high moved VREF by 30 to 39 mV at every corner, and
+VREF took 0.65 to 1.21 us (to fast) and 1.91 to 4.52 us (to low power) to come
+back within 0.5 % (mode_change bench, all three corners, -20 to 100 C, 1.08 to
+1.32 V). The seven switched legs of the bias generator turned on or off in a
+few hundred nanoseconds, so the amplifier's folding node (about 3.5 pF) moved
+by its weak-inversion share of ln 8 at once. That charge comes from the left
+branch alone, which threw VG off by 7 to 9 mV, 6 % of the core current, until
+the loop pulled it back.
+
+The leg switches' gate now crosses their turn-off in tens of microseconds:
+1 pF of MIM on FASTB, a fast replica pull-up to just short of the turn-off, a
+weak leg of 4 to 10 nA through it, and a sink 6 to 11 nA stronger for the
+return. Shorter ramps were tried first with an ideal source on the switch gate
+at tt, 1.2 V, 27 C (scratch runs): 0 to 1.2 V in 5 us and 20 us gave 21.5 and
+9.0 mV to low power, and a jump to the turn-off followed by a 5 to 20 us ramp
+gave 15.5 to 5.4 mV with 4.2 to 8.6 us back to the band in fast mode. A
+replica leg of four units switched in steps kicked VG by 3.0 mV, and a sink
+referenced to the replica current spread so far over corners that the change
+to fast stalled at tt. With the slow drive the worst disturbance is 1.71 mV
+to low power and 1.46 mV to fast over all 27 points, and VREF never leaves
+the band. FASTB is held low while EN is low, so a wake-up in low-power mode
+starts on the full bias and reaches low-power current tens of microseconds
+later.
