@@ -21,9 +21,9 @@ Rtrim0 t0_src t0 1k
 * the blocks of the top level, with the amplifier output brought out to amp_out
 Xcore vdd 0 vg va vb vc vref hawref_core
 Xtrim vdd 0 vb vc tap t4 t3 t2 t1 t0 hawref_trim
-Xamp vdd 0 en tap va amp_out nbias ncas hawref_amp
+Xamp vdd 0 en tap va amp_out nbias ncas wake hawref_amp
 Xbias vdd 0 en fast vg nbias ncas hawref_bias
-Xstart vdd 0 en va vg hawref_startup
+Xstart vdd 0 en va vb vg wake hawref_startup
 Cload vref 0 5p
 
 * break at vg. both probe sources carry zero dc, so the operating point is

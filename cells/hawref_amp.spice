@@ -1,6 +1,6 @@
 * hawref_amp: folded-cascode error amplifier, nmos input, output on VG
 
-.subckt hawref_amp VDD VSS EN INP INM VG NBIAS NCAS
+.subckt hawref_amp VDD VSS EN INP INM VG NBIAS NCAS WAKE
 
 * sizes from the sizing report (sizing/report.md, Devices as built). every
 * device sits near IC 0.1 in fast mode and 0.013 in low-power mode (the
@@ -33,10 +33,11 @@ XMNL ml NBIAS vsn VSS sg13_lv_nmos w=28.8u l=4u ng=3 as=6.912p ad=6.912p ps=39.8
 XMNR mr NBIAS vsn VSS sg13_lv_nmos w=28.8u l=4u ng=3 as=6.912p ad=6.912p ps=39.84u pd=39.84u
 
 * compensation. the dominant pole is at VG, to VDD so that the mirrors'
-* VSG holds under supply steps. INM carries enough to give VA about the
+* VSG holds under supply steps. 3.9 pF, up from 3 pF, for 55 degrees at
+* fast_hot, -20 C, 1.32 V. INM carries enough to give VA about the
 * time constant of the tap, which sees three times the source resistance,
 * so the two inputs lag together and their difference lags less
-XCC VG VDD cap_cmim w=44.7u l=44.7u
+XCC VG VDD cap_cmim w=51u l=51u
 XCA INM VSS cap_cmim w=36.5u l=36.5u
 
 * power-down cut under every nmos source of the amplifier. at ff and 100 C
@@ -44,6 +45,16 @@ XCA INM VSS cap_cmim w=36.5u l=36.5u
 * VGS = 0, so the tail and sinks alone drew over 0.8 uA with EN low. the
 * minimum length has the highest threshold and leaks two decades less
 XMPD vsn EN VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
+
+* fold wake-up while the start-up acts. in low-power mode nl and fl need
+* about 3 us to come down from VDD on the sink currents, and until then the
+* output can only sink, which pulled VG 10 mV low after the start-up had
+* released and lifted VREF by 45 mV. equal pulls on nl and fr leave the
+* output current unchanged. minimum-length switches cut the leakage
+XMWK nl WAKE wk VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMWK2 wk WAKE vsn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWR fr WAKE wr VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMWR2 wr WAKE vsn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * VG to VDD while disabled, so every mirror in the core is off
 XMEN VG EN VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
