@@ -84,60 +84,59 @@ XQ2ad VC VC VSS VSS npn13G2 Nx=1 selft=0
 XQ2ae VC VC VSS VSS npn13G2 Nx=1 selft=0
 XQ2af VC VC VSS VSS npn13G2 Nx=1 selft=0
 
-* R2A, 24 units of 17.4 kOhm; R2/R1 = 7.4 at code 16 puts the
-* zero of slope at 27 C with this card's dVBE/dT. the units were made 0.3 %
-* longer after the trim bench gave a mean slope of -6 uV/K at 1.2 V with the
-* transistor amplifier
-XR2Aa VA n2a1 VSS rppd w=1u l=67.4u
-XR2Ab n2a1 n2a2 VSS rppd w=1u l=67.4u
-XR2Ac n2a2 n2a3 VSS rppd w=1u l=67.4u
-XR2Ad n2a3 n2a4 VSS rppd w=1u l=67.4u
-XR2Ae n2a4 n2a5 VSS rppd w=1u l=67.4u
-XR2Af n2a5 n2a6 VSS rppd w=1u l=67.4u
-XR2Ag n2a6 n2a7 VSS rppd w=1u l=67.4u
-XR2Ah n2a7 n2a8 VSS rppd w=1u l=67.4u
-XR2Ai n2a8 n2a9 VSS rppd w=1u l=67.4u
-XR2Aj n2a9 n2a10 VSS rppd w=1u l=67.4u
-XR2Ak n2a10 n2a11 VSS rppd w=1u l=67.4u
-XR2Al n2a11 n2a12 VSS rppd w=1u l=67.4u
-XR2Am n2a12 n2a13 VSS rppd w=1u l=67.4u
-XR2An n2a13 n2a14 VSS rppd w=1u l=67.4u
-XR2Ao n2a14 n2a15 VSS rppd w=1u l=67.4u
-XR2Ap n2a15 n2a16 VSS rppd w=1u l=67.4u
-XR2Aq n2a16 n2a17 VSS rppd w=1u l=67.4u
-XR2Ar n2a17 n2a18 VSS rppd w=1u l=67.4u
-XR2As n2a18 n2a19 VSS rppd w=1u l=67.4u
-XR2At n2a19 n2a20 VSS rppd w=1u l=67.4u
-XR2Au n2a20 n2a21 VSS rppd w=1u l=67.4u
-XR2Av n2a21 n2a22 VSS rppd w=1u l=67.4u
-XR2Aw n2a22 n2a23 VSS rppd w=1u l=67.4u
-XR2Ax n2a23 VSS VSS rppd w=1u l=67.4u
+* R2A, 24 units of 17.5 kOhm; R2/R1 = 7.4 at code 16 puts the zero of
+* slope at 27 C with this card's dVBE/dT, centred on the trimmed slopes of
+* the three corners rather than on tt alone
+XR2Aa VA n2a1 VSS rppd w=1u l=67.67u
+XR2Ab n2a1 n2a2 VSS rppd w=1u l=67.67u
+XR2Ac n2a2 n2a3 VSS rppd w=1u l=67.67u
+XR2Ad n2a3 n2a4 VSS rppd w=1u l=67.67u
+XR2Ae n2a4 n2a5 VSS rppd w=1u l=67.67u
+XR2Af n2a5 n2a6 VSS rppd w=1u l=67.67u
+XR2Ag n2a6 n2a7 VSS rppd w=1u l=67.67u
+XR2Ah n2a7 n2a8 VSS rppd w=1u l=67.67u
+XR2Ai n2a8 n2a9 VSS rppd w=1u l=67.67u
+XR2Aj n2a9 n2a10 VSS rppd w=1u l=67.67u
+XR2Ak n2a10 n2a11 VSS rppd w=1u l=67.67u
+XR2Al n2a11 n2a12 VSS rppd w=1u l=67.67u
+XR2Am n2a12 n2a13 VSS rppd w=1u l=67.67u
+XR2An n2a13 n2a14 VSS rppd w=1u l=67.67u
+XR2Ao n2a14 n2a15 VSS rppd w=1u l=67.67u
+XR2Ap n2a15 n2a16 VSS rppd w=1u l=67.67u
+XR2Aq n2a16 n2a17 VSS rppd w=1u l=67.67u
+XR2Ar n2a17 n2a18 VSS rppd w=1u l=67.67u
+XR2As n2a18 n2a19 VSS rppd w=1u l=67.67u
+XR2At n2a19 n2a20 VSS rppd w=1u l=67.67u
+XR2Au n2a20 n2a21 VSS rppd w=1u l=67.67u
+XR2Av n2a21 n2a22 VSS rppd w=1u l=67.67u
+XR2Aw n2a22 n2a23 VSS rppd w=1u l=67.67u
+XR2Ax n2a23 VSS VSS rppd w=1u l=67.67u
 
 * R2B, equal to R2A
-XR2Ba VB n2b1 VSS rppd w=1u l=67.4u
-XR2Bb n2b1 n2b2 VSS rppd w=1u l=67.4u
-XR2Bc n2b2 n2b3 VSS rppd w=1u l=67.4u
-XR2Bd n2b3 n2b4 VSS rppd w=1u l=67.4u
-XR2Be n2b4 n2b5 VSS rppd w=1u l=67.4u
-XR2Bf n2b5 n2b6 VSS rppd w=1u l=67.4u
-XR2Bg n2b6 n2b7 VSS rppd w=1u l=67.4u
-XR2Bh n2b7 n2b8 VSS rppd w=1u l=67.4u
-XR2Bi n2b8 n2b9 VSS rppd w=1u l=67.4u
-XR2Bj n2b9 n2b10 VSS rppd w=1u l=67.4u
-XR2Bk n2b10 n2b11 VSS rppd w=1u l=67.4u
-XR2Bl n2b11 n2b12 VSS rppd w=1u l=67.4u
-XR2Bm n2b12 n2b13 VSS rppd w=1u l=67.4u
-XR2Bn n2b13 n2b14 VSS rppd w=1u l=67.4u
-XR2Bo n2b14 n2b15 VSS rppd w=1u l=67.4u
-XR2Bp n2b15 n2b16 VSS rppd w=1u l=67.4u
-XR2Bq n2b16 n2b17 VSS rppd w=1u l=67.4u
-XR2Br n2b17 n2b18 VSS rppd w=1u l=67.4u
-XR2Bs n2b18 n2b19 VSS rppd w=1u l=67.4u
-XR2Bt n2b19 n2b20 VSS rppd w=1u l=67.4u
-XR2Bu n2b20 n2b21 VSS rppd w=1u l=67.4u
-XR2Bv n2b21 n2b22 VSS rppd w=1u l=67.4u
-XR2Bw n2b22 n2b23 VSS rppd w=1u l=67.4u
-XR2Bx n2b23 VSS VSS rppd w=1u l=67.4u
+XR2Ba VB n2b1 VSS rppd w=1u l=67.67u
+XR2Bb n2b1 n2b2 VSS rppd w=1u l=67.67u
+XR2Bc n2b2 n2b3 VSS rppd w=1u l=67.67u
+XR2Bd n2b3 n2b4 VSS rppd w=1u l=67.67u
+XR2Be n2b4 n2b5 VSS rppd w=1u l=67.67u
+XR2Bf n2b5 n2b6 VSS rppd w=1u l=67.67u
+XR2Bg n2b6 n2b7 VSS rppd w=1u l=67.67u
+XR2Bh n2b7 n2b8 VSS rppd w=1u l=67.67u
+XR2Bi n2b8 n2b9 VSS rppd w=1u l=67.67u
+XR2Bj n2b9 n2b10 VSS rppd w=1u l=67.67u
+XR2Bk n2b10 n2b11 VSS rppd w=1u l=67.67u
+XR2Bl n2b11 n2b12 VSS rppd w=1u l=67.67u
+XR2Bm n2b12 n2b13 VSS rppd w=1u l=67.67u
+XR2Bn n2b13 n2b14 VSS rppd w=1u l=67.67u
+XR2Bo n2b14 n2b15 VSS rppd w=1u l=67.67u
+XR2Bp n2b15 n2b16 VSS rppd w=1u l=67.67u
+XR2Bq n2b16 n2b17 VSS rppd w=1u l=67.67u
+XR2Br n2b17 n2b18 VSS rppd w=1u l=67.67u
+XR2Bs n2b18 n2b19 VSS rppd w=1u l=67.67u
+XR2Bt n2b19 n2b20 VSS rppd w=1u l=67.67u
+XR2Bu n2b20 n2b21 VSS rppd w=1u l=67.67u
+XR2Bv n2b21 n2b22 VSS rppd w=1u l=67.67u
+XR2Bw n2b22 n2b23 VSS rppd w=1u l=67.67u
+XR2Bx n2b23 VSS VSS rppd w=1u l=67.67u
 
 * R4, 7 units of 5.45 kOhm, 38.2 kOhm for 600 mV at code 16.
 * tau R4 C_L is 190 ns into 5 pF

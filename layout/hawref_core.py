@@ -9,7 +9,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402, F401  registers SG13_dev
 
 # unit sizes, um
-R2_LENGTH = 67.4
+R2_LENGTH = 67.67
 R4_LENGTH = 21.72
 RES_WIDTH = 1.0
 PMOS_WIDTH = 4.0
