@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all generated layout layout-png sizing wake test pytest signoff clean
+.PHONY: all generated layout layout-png sizing wake test pytest signoff crossings clean
 
 all: generated layout wake
 
@@ -39,10 +39,23 @@ test: generated pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: generated
+signoff: generated layout
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		echo "--- $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+# passives and bipolars at one extreme with the MOS devices at the other, outside CI
+CROSSINGS_CONFIG := signoff/crossings/hawref_crossings.toml
+CROSSINGS_BENCHES := op stability wake_fast wake_lp startup_1us mode_change powerdown supply
+
+# keeps going after a failing bench, so every bench leaves its record
+crossings:
+	@for bench in $(CROSSINGS_BENCHES); do \
+		echo "--- $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench"; \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench -j 2 --out build/crossings/$$bench \
+			--corner ss_passive_fast,ff_passive_slow --at temp=-20,100 --at vdd=1.08,1.32; \
+		echo "--- $$bench: exit $$?"; \
 	done
 
 clean:
