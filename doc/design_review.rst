@@ -10,7 +10,12 @@ second review of the plan are listed as C1 and C2. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it with its result so far. Every result below is from the schematic
 (estimated wire loads, no layout), from ``signoff sim`` runs of the project's
-benches at the named corners or from the last CI run, as the row says.
+benches at the named corners or from the last CI run, as the row says, up to
+row D4. Rows W1 to W8 come from the review of the first circuit as built, and
+their runs have the core as its extracted layout unless a row says otherwise.
+The start-up, amplifier and bias changes that followed were reviewed once
+more against the requirements and the changed plan alone, and the findings
+of that review are listed as V rows.
 
 Findings
 --------
@@ -199,3 +204,150 @@ Findings
        explains why no set of lengths met 0.5 mV together with the input
        capacitance and pole limits.
      - tempco and vref_lp rows over ten samples at each corner: met.
+   * - W1
+     - Wake-up overshoot. VREF peaked at 1.15 V, 547 mV above its final
+       value, 0.35 us after EN (wake_fast, tt, 1.2 V, 27 C). The start-up
+       sink drove VG far past its operating point before the detector on VA
+       released, because VA needs four times the charge per unit of current
+       that VREF needs.
+     - serious
+     - The sink now stops near the operating VG by itself: a replica of the
+       core current into an rhigh and rppd divider reaches an nmos threshold
+       at 0 to 10 % under the final current, and the sink fades over the
+       last third. While the start-up acts, extra legs charge VA and VB and
+       the amplifier's folding nodes are pulled down. The attempts that
+       failed are in the design failures. Project rows hold the peak above
+       the final value to 30 mV on wake_fast, wake_lp, startup_1us and
+       startup_1ms.
+     - wake_fast_peak, wake_lp_peak, startup_fast_1us_peak and
+       startup_lp_1us_peak at every corner and point: met (at most 1 mV in
+       the scratch runs of the change, schematic core). The 1 ms supply ramp
+       still rises 48 to 236 mV above the final value at cold and 27 C and
+       stays pending (startup_fast_1ms_peak, startup_lp_1ms_peak).
+   * - W2
+     - A change of FAST with EN high moved VREF by 30 to 39 mV and took up to
+       1.2 us (to fast) and 4.5 us (to low power) back into 0.5 %.
+     - serious
+     - The leg switches of the bias generator now cross their turn-off in
+       tens of microseconds (1 pF on their gate, a replica pull-up, a weak
+       leg and a slightly stronger sink), so the amplifier's nodes move
+       quasi-statically.
+     - mode_change at every corner and point: at most 1.71 mV to low power
+       and 1.46 mV to fast, never out of the 0.5 % band (rows mode_dist_lp,
+       mode_dist_fast, mode_back_fast, mode_back_lp).
+   * - W3
+     - The trimmed tempco is not robust to mismatch. Forty samples of the
+       trim bench at fast_hot, 27 C, 1.08 V with the extracted core gave
+       4.4 to 69.9 ppm/C, mean 32.3, sigma 20.5, mean plus three sigma
+       93.6 ppm/C; the fitted slope had a mean of -17.9 uV/K and a sigma of
+       14.1 uV/K.
+     - serious
+     - Sensitivities at tt, 1.2 V (trim bench, nominal, no mismatch): 1 mV of
+       amplifier offset moves the trimmed slope by about 20 uV/K, 1 % of
+       MP2/MP1 by 29 uV/K and 1 % of MP3/MP1 by -20 uV/K, which with the
+       kit's mismatch gives about 8, 6 and 3 uV/K sigma, plus 3 uV/K of
+       trim quantisation. The systematic part was centred over the corners
+       by making R2 0.4 % longer (nominal trimmed slopes -8.1 to +9.9 uV/K
+       over tt, slow_cold and fast_hot at 1.08 to 1.32 V). The random part
+       needs about four times the amplifier's gate area, which conflicts
+       with the phase margin and the wake-up, and is still open.
+     - The forty-sample run after the change is recorded in the README.
+       tempco_fast and tempco_lp with the lock's ten samples: see the last
+       CI run.
+   * - W4
+     - Margins thin before extraction: wake_fast 1.85 us, phase margin
+       53.0 degrees.
+     - medium
+     - Compensation capacitor 3.9 pF instead of 3 pF, and the new start-up.
+     - stability at every corner and point (scratch runs of the change,
+       schematic core): at least 55.8 degrees in fast mode (fast_hot,
+       -20 C, 1.32 V); wake_fast at most 1.69 us (slow_cold, 100 C, 1.08 V).
+   * - W5
+     - Supply dependence: -4.0 mV/V at tt, -20 C, and about 10 uV/K of
+       trimmed slope between 1.08 and 1.32 V.
+     - medium
+     - Cause shown, not mended. The amplifier's input offset moves by only
+       17 uV over the supply range. Holding the output mirror's drain at VA
+       in a scratch copy cut the dependence at -20 C to -1.0 mV/V, so most
+       of it is MP1 at 0.38 V of source-drain voltage at cold against MP3 at
+       VREF. Cascodes do not fit in 1.08 V, and a longer mirror doubles the
+       gate capacitance on VG.
+     - op prints line_reg_mv_per_v at every corner and temperature (row
+       line_regulation, reported).
+   * - W6
+     - The pending list lacked the own rule measurement and the crossings.
+     - low
+     - The rule measurement is built (rules bench, rows at zero on the drawn
+       core). The crossings run was listed until it was made.
+     - signoff/pending; hawref_core configuration.
+   * - W7
+     - The amplifier is not the sizing tool's own search result.
+     - medium
+     - Open; belongs with the model work.
+     - none yet.
+   * - W8
+     - Comments in cells and benches tell long stories of how sizes were
+       found.
+     - low
+     - Open; belongs with the model work.
+     - none yet.
+   * - L1
+     - (layout) The core drawn by ``layout/hawref_core.py``: npn array 8 x 8
+       with Q1 at the corners of the middle 4 x 4 and a dummy ring, R2A and
+       R2B interdigitated with R4 beside them, the 32 mirror units in two
+       rows with MP1 and MP2 cross-coupled in the middle.
+     - n/a
+     - A planted slip (one Q2 unit's collector on VA) is a fault on LVS.
+     - hawref_core configuration: DRC zero, LVS match, core_vref_balanced
+       597.0 to 602.3 mV, rule rows at zero, fault caught.
+
+   * - V1
+     - (review of the changed plan) The extra legs into VA make the detector
+       see Q1 at several times its branch share, so it could release at a
+       tenth of the final current, after which VA and VB fall, the detector
+       fires again and WAKEB chatters. Worked by hand with a mirror unit
+       taken as W 1 um, a quarter of the real one, so the reviewer's boost
+       ratio was 9 where the circuit has 3.
+     - serious as stated
+     - No change yet. The transient runs of the change show no such
+       release: wake_fast meets 2 us with no overshoot at every corner and
+       point. Whether WAKEB toggles during the wake-up was not looked at.
+     - wake_fast and startup_1us rows (last CI run); a look at WAKEB in the
+       wake-up is still to be made.
+   * - V2
+     - (review of the changed plan) The boosts feed VA and VB in unequal
+       multiples of their branch current, so above about half the current
+       the amplifier pulls VG up against the sink.
+     - serious as stated
+     - No change yet. The runs of the change give wake-up times of 1.2 to
+       1.7 us, so the conflict, if present, does not cost the limit.
+     - wake_fast rows (last CI run).
+   * - V3
+     - (review of the changed plan) With the sink at its weakest corner
+       (13 uA) VG slews for 0.7 to 0.8 us and the wake-up would take 2.2 us.
+     - serious as stated
+     - The runs disagree: the worst wake_fast is 1.69 us (slow_cold, 100 C,
+       1.08 V, scratch runs of the change), because the boosts and the
+       fading sink shorten the settling that the estimate adds on top.
+     - wake_fast at every corner and point (last CI run).
+   * - V4
+     - (review of the changed plan) The WAKE pulls on nl and fr are neither
+       equal (1.1 to 2.4 uA against 1.5 to 3.7 uA) nor small against the
+       low-power amplifier, so they sink net current from VG while WAKE is
+       high.
+     - low
+     - Kept, because the net sink acts in the start-up's direction while it
+       runs and stops with WAKE. Mirroring them from NBIAS is the fix if a
+       run shows harm.
+     - wake_lp rows (last CI run).
+   * - V5
+     - (review of the changed plan) A low-power wake-up starts on the full
+       bias, and the weak leg needs 75 to 100 us to cut the seven legs at
+       the slow corner, so a low-power current read earlier sees the fast
+       bias.
+     - low
+     - Known and documented. The supply bench reads the low-power current
+       30 to 40 us after FAST falls, and at tt the change takes about 35 us,
+       so its 21.5 uA may still hold part of the fast bias, against 25 uA.
+       The trim bench takes its levels from operating points.
+     - supply at tt (last CI run).

@@ -223,3 +223,27 @@ to low power and 1.46 mV to fast over all 27 points, and VREF never leaves
 the band. FASTB is held low while EN is low, so a wake-up in low-power mode
 starts on the full bias and reaches low-power current tens of microseconds
 later.
+
+The start-up now stops its sink near the operating VG without waiting for VA.
+A replica of the core current (W 4 um, L 2 um on VG, within 1 % of four
+mirror units over the corners) feeds an rhigh and rppd divider, and an nmos
+on that node takes the sink's gate down as the replica nears its final
+current, so the sink fades over the last third instead of stopping late.
+While the detector holds WAKE, extra legs charge VA and VB and two small
+pulls bring the amplifier's folding nodes down. In the scratch runs of the
+change (schematic core) the peak above final fell to at most 1 mV on
+wake_fast, wake_lp and startup_1us at every corner and point, and wake_fast
+took at most 1.69 us. Under the 1 ms supply ramp VREF still rises 48 to
+236 mV above its final value at -20 C and 27 C, while it stays within 5 mV at
+100 C; that case is open.
+
+## Trimmed slope not centred over the corners
+
+With the first start-up the trimmed slope without mismatch was -11.1 uV/K at
+fast_hot, 1.08 V, -13.8 uV/K at slow_cold, 1.08 V and -7.3 uV/K at tt, 1.2 V
+(the trim bench's script run on the nominal models with the core as
+schematic), and forty mismatch samples at fast_hot, 1.08 V gave a mean slope
+of -17.9 uV/K. R2 had been centred on tt alone. With the new start-up and R2's
+units made 0.4 % longer, the same nominal runs gave -8.1 to +9.9 uV/K over the
+three corners at 1.08 to 1.32 V. The start-up was not run with the old R2 on
+its own, so the two changes are not separated.
