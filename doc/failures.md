@@ -247,3 +247,15 @@ of -17.9 uV/K. R2 had been centred on tt alone. With the new start-up and R2's
 units made 0.4 % longer, the same nominal runs gave -8.1 to +9.9 uV/K over the
 three corners at 1.08 to 1.32 V. The start-up was not run with the old R2 on
 its own, so the two changes are not separated.
+
+## Trimmed tempco over mismatch with the core extracted
+
+With the core as its extracted layout the mismatch draws of the trim bench
+changed, and the tempco rows missed in one of ten samples (CI run of the
+committed design, R2 units 67.67 um): 66.6 ppm/C in fast mode and 67.3 ppm/C
+in low-power mode, sample 7 at tt and at slow_cold, 1.32 V. A second attempt
+with R2 units of 67.53 um, half the centring step, gave 67.5 ppm/C in sample 4
+at tt, 1.32 V (trim bench, ten samples at tt and slow_cold at 1.32 V and at
+fast_hot at 1.08 V), so the miss is random and not a matter of centring. The
+units stay at 67.67 um. The random part needs the amplifier's offset and the
+MP2/MP1 ratio cut, which is open.
