@@ -52,6 +52,17 @@ chooses the tap, which sets both the level and the PTAT slope.
 
 ## Results
 
+The design as committed has not passed a whole sign-off run yet. Its run on
+a fresh clone (`bash .ci/run`, core extracted) ended in SIGNOFF FAIL: the
+operating point of the trim bench did not converge in two of 90 runs (tt,
+1.08 V, sample 5), nor that of wake_fast and wake_lp at slow_cold, 27 C,
+1.08 V, and the 1 ms supply ramp stopped on a time step at fast_hot, 27 C,
+1.2 V; tempco_fast and tempco_lp missed in one of ten samples (66.6 and
+67.3 ppm/C, sample 7, tt and slow_cold, 1.32 V). Every other row of that run
+was met or is on the pending list. The table below is still the one of the
+first circuit, from its last whole run on the schematic, and does not describe
+the new start-up, bias drive or drawn core.
+
 Every figure below is from the schematic, with junction areas and estimated
 wire loads and without layout. It comes from the last whole sign-off run,
 `signoff run signoff/hawref.toml` inside `make test` on a fresh clone, which
