@@ -58,8 +58,8 @@ operating point of the trim bench did not converge in two of 90 runs (tt,
 1.08 V, sample 5), nor that of wake_fast and wake_lp at slow_cold, 27 C,
 1.08 V, and the 1 ms supply ramp stopped on a time step at fast_hot, 27 C,
 1.2 V; tempco_fast and tempco_lp missed in one of ten samples (66.6 and
-67.3 ppm/C, sample 7, tt and slow_cold, 1.32 V). Every other row of that run
-was met or is on the pending list. The table below is still the one of the
+67.3 ppm/C, sample 7, tt and slow_cold, 1.32 V). The run named two more
+failing items only in its report, which was not read before this was written. The table below is still the one of the
 first circuit, from its last whole run on the schematic, and does not describe
 the new start-up, bias drive or drawn core.
 
