@@ -23,35 +23,37 @@ XMPX X EN VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.045p ad=0.045p ps=0.9u p
 
 * WAKEB low while the start-up acts, high after the release and while
 * disabled. the X-side pull-up is 20 um long so that WAKEB rises over tens of
-* ns at the release: with a fast edge the 1 ms supply ramp stopped on a
-* timestep too small at 8 of 27 points
+* ns at the release: with fast edges here and on WAKE the 1 ms supply ramp
+* stopped on a timestep too small at 8 of 27 points
 XMXP WAKEB X VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMXQ WAKEB EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMXN WAKEB X xne VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMXE xne EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* WAKE to the amplifier, minimum size
-XMAP WAKE WAKEB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* WAKE to the amplifier. the pmos is 4 um long so that the fold pulls come
+* on over tens of ns. with a minimum pmos the 1 ms supply ramp stopped on a
+* timestep too small at 5 of 27 points
+XMAP WAKE WAKEB VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMAN WAKE WAKEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * replica of the core current, four mirror units at a quarter of their
-* length, so that its channel charge does not drag P while VG slews. a w=4u
-* l=2u unit tracks a core unit within 1 % over the corners
+* length, so that its channel charge does not drag P while VG slews
 XMPR PR VG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPRS P WAKEB PR VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * the replica current into rhigh and rppd in series. the final current is
 * 0.6 V over an rppd resistor, and the stop is a gate threshold over this
-* one. rhigh cancels the threshold's fall with temperature and rppd its
-* spread over the corners; in this ratio the stop lands 0 to 10 % under the
-* final current over the corners, -20 to 100 C and 1.08 to 1.32 V
+* one. rhigh falls with temperature as the threshold does, and the share of
+* rppd balances the corners; in this ratio the stop lands 0 to 10 % under
+* the final current over the corners, -20 to 100 C and 1.08 to 1.32 V
 XRPH P pm VSS rhigh w=0.5u l=25.5u
 XRPP pm VSS VSS rppd w=0.5u l=127u
 
 * sink gate. XMC takes Y down as P nears its threshold at the current of RY,
 * so the sink fades over the last third of the current instead of stopping
-* late: at full sink VG moves 3 mV a ns, so every ns of comparator lag costs
-* about 3 % of current. RY holds Y high in the zero state without a current
+* late: at full sink VG moves 1 to 3 mV a ns, and every ns of comparator lag
+* would cost a few per cent of current. RY holds Y high in the zero state,
+* where no current flows
 XMYS yt WAKEB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRY yt Y VSS rppd w=0.5u l=400u
 XMC Y P VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -69,10 +71,9 @@ XMSE sink EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * branch boosts while the start-up acts. VA carries 2 pF of compensation on
 * the amplifier's input, four times the charge per unit current of VREF, so
 * without a boost the amplifier still sees VA far under the tap when the
-* current is right. VA gets twice its branch current. VB gets most of one
-* branch current, because the tap's tree switches conduct on VB and at ss
-* and 100 C the tap lagged VA. switches 2 um long for low leakage into the
-* core at ff and 100 C
+* current is right. VA gets twice its branch current, VB about half of one,
+* because the tap's tree switches conduct on VB and at ss and 100 C the tap
+* lagged VA. switches 2 um long for low leakage into the core at ff and 100 C
 XMBA ba VG VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMBS VA WAKEB ba VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBB bb VG VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
