@@ -30,8 +30,8 @@ XMXQ WAKEB EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.2
 XMXN WAKEB X xne VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMXE xne EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* WAKE to the amplifier. the pmos is 4 um long so that the fold pulls come
-* on over tens of ns. with a minimum pmos the 1 ms supply ramp stopped on a
+* WAKE to the amplifier. the pmos is 4 um long to slow the edge that turns
+* the fold pulls on. with a minimum pmos the 1 ms supply ramp stopped on a
 * timestep too small at 5 of 27 points
 XMAP WAKE WAKEB VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMAN WAKE WAKEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

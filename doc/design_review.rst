@@ -222,8 +222,11 @@ Findings
      - wake_fast_peak, wake_lp_peak, startup_fast_1us_peak and
        startup_lp_1us_peak at every corner and point: met (at most 1 mV in
        the scratch runs of the change, schematic core). The 1 ms supply ramp
-       still rises 48 to 236 mV above the final value at cold and 27 C and
-       stays pending (startup_fast_1ms_peak, startup_lp_1ms_peak).
+       still rises 48 to 237 mV above the final value at cold and 27 C while
+       the supply is below 0.9 V, where the core mirror has no headroom and
+       MP3 still has. Two more attempts (resistance in series with MP3) left
+       at least 60 mV, so startup_fast_1ms_peak and startup_lp_1ms_peak
+       stay pending with their best figures.
    * - W2
      - A change of FAST with EN high moved VREF by 30 to 39 mV and took up to
        1.2 us (to fast) and 4.5 us (to low power) back into 0.5 %.
@@ -251,9 +254,13 @@ Findings
        over tt, slow_cold and fast_hot at 1.08 to 1.32 V). The random part
        needs about four times the amplifier's gate area, which conflicts
        with the phase margin and the wake-up, and is still open.
-     - The forty-sample run after the change is recorded in the README.
-       tempco_fast and tempco_lp with the lock's ten samples: see the last
-       CI run.
+     - Forty samples after the change (fast_hot, 27 C, 1.08 V, core
+       extracted): 2.0 to 66.9 ppm/C, mean 25.9, sigma 15.8, mean plus
+       three sigma 73.4 ppm/C, 21 of 40 within 30 ppm/C; slope mean
+       -8.4 uV/K, sigma 16.2 uV/K. The target of mean plus three sigma
+       under 60 ppm/C is not reached. With the lock's ten samples sample 7
+       misses at 1.32 V (66.4 and 67.3 ppm/C at tt); three recorded
+       attempts, rows pending.
    * - W4
      - Margins thin before extraction: wake_fast 1.85 us, phase margin
        53.0 degrees.
@@ -273,7 +280,9 @@ Findings
        VREF. Cascodes do not fit in 1.08 V, and a longer mirror doubles the
        gate capacitance on VG.
      - op prints line_reg_mv_per_v at every corner and temperature (row
-       line_regulation, reported).
+       line_regulation, reported). With the same ideal source the trimmed
+       slope at tt moved by 1.4 uV/K from 1.08 to 1.32 V instead of
+       10 uV/K (scratch temperature sweeps, code 16, schematic).
    * - W6
      - The pending list lacked the own rule measurement and the crossings.
      - low
@@ -309,11 +318,12 @@ Findings
        taken as W 1 um, a quarter of the real one, so the reviewer's boost
        ratio was 9 where the circuit has 3.
      - serious as stated
-     - No change yet. The transient runs of the change show no such
-       release: wake_fast meets 2 us with no overshoot at every corner and
-       point. Whether WAKEB toggles during the wake-up was not looked at.
-     - wake_fast and startup_1us rows (last CI run); a look at WAKEB in the
-       wake-up is still to be made.
+     - No change. The transient runs of the change show no such release:
+       wake_fast meets 2 us with no overshoot at every corner and point.
+     - WAKEB over 30 us after EN at tt, slow_cold and fast_hot, -20 and
+       100 C, 1.08 and 1.32 V, both modes (24 scratch runs, schematic):
+       one fall at EN and one rise at the release, 0.39 to 0.74 us later,
+       in every run.
    * - V2
      - (review of the changed plan) The boosts feed VA and VB in unequal
        multiples of their branch current, so above about half the current

@@ -257,5 +257,57 @@ in low-power mode, sample 7 at tt and at slow_cold, 1.32 V. A second attempt
 with R2 units of 67.53 um, half the centring step, gave 67.5 ppm/C in sample 4
 at tt, 1.32 V (trim bench, ten samples at tt and slow_cold at 1.32 V and at
 fast_hot at 1.08 V), so the miss is random and not a matter of centring. The
-units stay at 67.67 um. The random part needs the amplifier's offset and the
-MP2/MP1 ratio cut, which is open.
+units stay at 67.67 um.
+
+A third attempt gave the core mirror four times its gate area (units W 8 um,
+L 16 um, the same W/L), which halves the ratio mismatch of MP1, MP2 and MP3.
+Sample 7 got worse, 67.6 ppm/C in fast mode and 71.9 ppm/C in low-power mode
+(trim bench, tt, 1.32 V, ten samples, every block as schematic, R2 not
+centred again), and sample 10's temperature sweep started on a false
+solution. The mirror is therefore not the main source of sample 7's slope,
+and the quadrupled gate capacitance on VG would also cost the wake-up. The
+units stay at W 4 um, L 8 um.
+
+Forty samples after the new start-up (trim bench, fast_hot, 27 C, 1.08 V,
+core extracted) gave a tempco of 2.0 to 66.9 ppm/C in fast mode, mean 25.9,
+sigma 15.8, mean plus three sigma 73.4 ppm/C, with two samples above
+60 ppm/C and 21 of 40 within the 30 ppm/C stretch row. The slope fitted to
+each sample's sweep had a mean of -8.4 uV/K and a sigma of 16.2 uV/K. Low-power
+mode was alike (mean 25.4, sigma 15.3, worst 64.0 ppm/C). Cutting the random
+part needs a lower amplifier offset, whose input pair is held by the
+capacitance limit on VB, so the rows stay pending with their best figure.
+
+## Supply-ramp peak below the supply range
+
+Under the 1 ms supply ramp VREF rises above its final value while the supply
+is still below the 1.08 V range: 837 mV against 600 mV at slow_cold, -20 C,
+with the peak at a supply of 0.874 V (scratch run of the 1 ms ramp, fast
+mode, every block as schematic). There the mirror units of branches A and B
+have their drains at VA, about 0.75 V, and no headroom left, so the loop
+holds VG near VSS asking for more core current, while MP3 has its drain at
+VREF and passes a larger current into R4. At 100 C VA is lower and the peak
+stays under 5 mV. Attempts, each on a copy of the cells with the same run:
+
+| Change | Peak above final (mV) |
+|---|---|
+| new start-up (replica stop), as committed | 237 |
+| one R4 unit (5.45 kOhm) between MP3 and VREF | 137 |
+| two R4 units (10.9 kOhm) between MP3 and VREF | 60 |
+
+The series resistor starves MP3 as VA starves MP1, but it also takes 0.16 V
+of MP3's headroom at 1.08 V, and more of it would put MP3 out of saturation
+at 1.08 V. It was not adopted. Keeping VREF low until the supply can carry
+the core needs a supply detector whose threshold lies between 0.9 V and
+1.08 V at every corner, which was not designed.
+
+## Time step too small under the 1 ms supply ramp
+
+With the new start-up the 1 ms ramp stopped with "timestep too small" in a
+core npn at 5 of 27 points (CI run, tt, 27 C, 1.08 V among them), and the
+trim search's operating point failed once in 90 runs (tt, 1.08 V, sample 5).
+The WAKE inverter's pmos was of minimum size, so the amplifier's fold pulls
+came on with a fast edge. With that pmos 4 um long the edge is slower, and
+the ramp ran at all 27 points (startup_1ms, every corner,
+core extracted). The trim search's nodeset now names the start-up's WAKEB,
+WAKE, sink gate and replica node as well, and the same ten samples at tt,
+1.08 V all converged.
