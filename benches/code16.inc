@@ -1,4 +1,4 @@
-* trim pins at code 16, the device and its load
+* trim pins at code 16, each through a 1 kOhm driver
 
 Vtrim4 t4_src 0 {vdd}
 Vtrim3 t3_src 0 0
@@ -11,6 +11,7 @@ Rtrim2 t2_src t2 1k
 Rtrim1 t1_src t1 1k
 Rtrim0 t0_src t0 1k
 
+* device and its 5 pF load
 Xdut vdd 0 en fast t4 t3 t2 t1 t0 vref hawref
 Cload vref 0 5p
 

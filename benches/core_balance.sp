@@ -1,5 +1,6 @@
 hawref_core alone at the balance VA = tap, code 16
 
+* supply through 1 Ohm
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
 
@@ -7,6 +8,7 @@ Rsupply vdd_src vdd 1
 Vgate vg_src vdd dc -0.5
 Rgate vg_src vg 1k
 
+* core and its 5 pF load
 Xcore vdd 0 vg va vb vc vref hawref_core
 Cload vref 0 5p
 

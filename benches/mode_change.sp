@@ -1,5 +1,6 @@
 hawref mode change with EN high, fast to low power at 5 us and back at 65 us
 
+* supply through 1 Ohm, pins through a 1 kOhm driver
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
 Ven en_src 0 {vdd}
@@ -9,7 +10,7 @@ Rfast fast_src fast 1k
 
 .include benches/code16.inc
 
-* final values: the enabled operating point in each mode, fast at its dc level
+* final values, the enabled operating point in each mode, FAST at its dc level
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,5 +1,6 @@
 hawref operating point, code 16
 
+* supply through 1 Ohm, pins through a 1 kOhm driver
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
 Ven en_src 0 {vdd}

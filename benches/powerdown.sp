@@ -1,6 +1,7 @@
 hawref power-down current
 
 .param fast=0
+* supply through 1 Ohm, pins through a 1 kOhm driver
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
 Ven en_src 0 0

@@ -1,5 +1,6 @@
 hawref supply rejection, fast mode
 
+* supply through 1 Ohm, pins through a 1 kOhm driver
 Vsupply vdd_src 0 dc {vdd} ac 1
 Rsupply vdd_src vdd 1
 Ven en_src 0 {vdd}

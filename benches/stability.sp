@@ -1,5 +1,6 @@
 hawref loop gain at VG, Tian probe, trim codes 0, 16 and 31 in both modes
 
+* supply through 1 Ohm, pins through a 1 kOhm driver
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
 Ven en_src 0 {vdd}
@@ -7,6 +8,7 @@ Ren en_src en 1k
 Vfast fast_src 0 {vdd}
 Rfast fast_src fast 1k
 
+* trim pins, set for each code below
 Vtrim4 t4_src 0 0
 Vtrim3 t3_src 0 0
 Vtrim2 t2_src 0 0
@@ -18,7 +20,7 @@ Rtrim2 t2_src t2 1k
 Rtrim1 t1_src t1 1k
 Rtrim0 t0_src t0 1k
 
-* the blocks of the top level, with the amplifier output brought out to amp_out
+* blocks of the top level with the amplifier output on amp_out, 5 pF load
 Xcore vdd 0 vg va vb vc vref hawref_core
 Xtrim vdd 0 vb vc tap t4 t3 t2 t1 t0 hawref_trim
 Xamp vdd 0 en tap va amp_out nbias ncas wake hawref_amp
@@ -31,8 +33,9 @@ Cload vref 0 5p
 vlg vg amp_out dc 0 ac 0
 ilg 0 amp_out dc 0 ac 0
 
-* the enabled state, core, start-up and amplifier nodes included. with the core
-* nodes alone the operating point failed at slow_cold, -20 C, 1.32 V
+* enabled state
+* the nodeset names the start-up and amplifier nodes as well, because with
+* the core nodes alone the operating point failed at slow_cold
 .nodeset v(vg)={vdd-0.51} v(amp_out)={vdd-0.51} v(va)=0.63 v(vb)=0.64 v(tap)=0.63 v(vc)=0.57
 + v(vref)=0.6 v(xstart.x)=0.01 v(nbias)=0.15 v(ncas)=0.4 v(xamp.fl)={vdd-0.31}
 + v(xamp.fr)={vdd-0.31} v(xamp.nl)={vdd-0.67} v(xamp.tail)=0.43

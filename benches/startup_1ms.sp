@@ -1,6 +1,7 @@
 hawref start-up under a 1 ms supply ramp, EN high, both modes
 
 .param fastv={vdd}
+* supply through 1 Ohm, pins through a 1 kOhm driver
 Vsupply vdd_src 0 dc {vdd} pwl(0 0 0.1u 0 1000.1u {vdd})
 Rsupply vdd_src vdd 1
 Ven en_src 0 dc {vdd} pwl(0 0 0.1u 0 1000.1u {vdd})

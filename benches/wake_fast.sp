@@ -1,5 +1,6 @@
 hawref wake-up from EN, fast mode
 
+* supply through 1 Ohm, pins through a 1 kOhm driver
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
 Ven en_src 0 dc {vdd} pwl(0 0 1u 0 1.002u {vdd})
@@ -9,7 +10,7 @@ Rfast fast_src fast 1k
 
 .include benches/code16.inc
 
-* final value: the enabled operating point, en at its dc level
+* final value, the enabled operating point with EN at its dc level
 .control
 set wr_vecnames
 op

@@ -2,21 +2,23 @@
 
 .subckt hawref_core VDD VSS VG VA VB VC VREF
 
-* mirror unit: W=4u L=8u, 32 um2 for 0.2 % ratio sigma at IC near 8,
-* VSG 0.51 V at 0.625 uA, so 0.35 V of drain headroom remains at slow and cold
-* branch A
+* mirror units of 32 um2 for 0.2 % ratio sigma
+* the units run near IC 8 with VSG 0.51 V at 0.625 uA, which leaves 0.35 V of
+* drain headroom at slow and cold and no room for a cascode
+
+* branch A, four units for 2.5 uA
 XMP1a VA VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP1b VA VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP1c VA VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP1d VA VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* branch B
+* branch B, equal to branch A
 XMP2a VB VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2b VB VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2c VB VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2d VB VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* output branch, N = 6
+* output branch, six times branch A
 XMP3a VREF VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP3b VREF VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP3c VREF VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -42,15 +44,15 @@ XMP3v VREF VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMP3w VREF VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP3x VREF VG VDD VDD sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Q1, four instances so that the per-instance IS spread averages down.
-* self-heating is off: at 1 uA it moves the junction by under 10 mK,
-* and with it on the solver stalls near zero current
+* Q1, four units to average the IS spread
+* self-heating is off on every npn. it warms the junction by under 10 mK at
+* 1 uA and stalls the solver near zero current
 XQ1a VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1b VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1c VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1d VA VA VSS VSS npn13G2 Nx=1 selft=0
 
-* Q2, thirty-two instances, 1:8
+* Q2, 32 units for the 1:8 ratio
 XQ2a VC VC VSS VSS npn13G2 Nx=1 selft=0
 XQ2b VC VC VSS VSS npn13G2 Nx=1 selft=0
 XQ2c VC VC VSS VSS npn13G2 Nx=1 selft=0
@@ -84,9 +86,10 @@ XQ2ad VC VC VSS VSS npn13G2 Nx=1 selft=0
 XQ2ae VC VC VSS VSS npn13G2 Nx=1 selft=0
 XQ2af VC VC VSS VSS npn13G2 Nx=1 selft=0
 
-* R2A, 24 units of 17.5 kOhm; R2/R1 = 7.4 at code 16 puts the zero of
-* slope at 27 C with this card's dVBE/dT, centred on the trimmed slopes of
-* the three corners rather than on tt alone
+* R2A, 24 units of 17.5 kOhm
+* R2/R1 is 7.4 at code 16, which gives zero slope at 27 C with the kit's
+* dVBE/dT. the unit length centres the trimmed slope on all three corners
+* rather than on tt alone
 XR2Aa VA n2a1 VSS rppd w=1u l=67.67u
 XR2Ab n2a1 n2a2 VSS rppd w=1u l=67.67u
 XR2Ac n2a2 n2a3 VSS rppd w=1u l=67.67u
@@ -138,8 +141,8 @@ XR2Bv n2b21 n2b22 VSS rppd w=1u l=67.67u
 XR2Bw n2b22 n2b23 VSS rppd w=1u l=67.67u
 XR2Bx n2b23 VSS VSS rppd w=1u l=67.67u
 
-* R4, 7 units of 5.45 kOhm, 38.2 kOhm for 600 mV at code 16.
-* tau R4 C_L is 190 ns into 5 pF
+* R4, seven units of 5.45 kOhm
+* 38.2 kOhm for 600 mV at code 16, a tau of 190 ns with 5 pF
 XR4a VREF n4a1 VSS rppd w=1u l=21.72u
 XR4b n4a1 n4a2 VSS rppd w=1u l=21.72u
 XR4c n4a2 n4a3 VSS rppd w=1u l=21.72u

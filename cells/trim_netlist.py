@@ -36,14 +36,14 @@ def netlist():
         "",
         ".subckt hawref_trim VDD VSS VB VC TAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0",
         "",
-        "* ladder segments, sized for equal VREF steps, so the largest step",
-        "* equals the mean step",
+        "* ladder segments",
+        "* sized for equal VREF steps, so the largest step is the mean step",
     ]
     for k in range(31):
         ohms = TAP_OHMS[k] - TAP_OHMS[k + 1]
         lines.append(f"XRS{k} {tap(k)} {tap(k + 1)} VSS rppd w=1u l={length_um(ohms):.3f}u")
 
-    lines += ["", f"* bottom of the ladder, {BOTTOM_UNITS} equal units"]
+    lines += ["", f"* bottom of the ladder, {BOTTOM_UNITS} equal units below the code 31 tap"]
     nodes = [tap(31)] + [f"nb{i}" for i in range(1, BOTTOM_UNITS)] + ["VC"]
     unit = (TAP_OHMS[31] / BOTTOM_UNITS - CONTACT_OHMS) / OHM_PER_UM
     for i in range(BOTTOM_UNITS):
@@ -52,8 +52,8 @@ def netlist():
     lines += [
         "",
         "* bit complements",
-        "* the nmos at minimum length, whose threshold is highest, so that each",
-        "* leaks about 0.3 nA at ff and 100 C where 0.5 um leaked 9 nA",
+        "* nmos at minimum length, whose threshold is highest, for about 0.3 nA",
+        "* of leakage each at ff and 100 C",
     ]
     for bit in range(5):
         lines.append(f"XIP{bit} TRIM{bit}B TRIM{bit} VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 "

@@ -8,7 +8,7 @@ sys.path += [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api", "source"
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402, F401  registers SG13_dev
 
-# unit sizes, um
+# unit sizes in um, as in the netlist
 R2_LENGTH = 67.67
 R4_LENGTH = 21.72
 RES_WIDTH = 1.0
@@ -74,7 +74,7 @@ class Drawing:
         cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=1)
         self.place(cell, x, y)
 
-        # the stack's own landing on a middle layer is under the minimum area
+        # pad the middle layers, because the stack's own landing is under the minimum area
         metals = ["Metal1", "Metal2", "Metal3", "Metal4"]
         for metal in metals[metals.index(bottom) + 1:metals.index(top)]:
             self.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)

@@ -311,3 +311,23 @@ the ramp ran at all 27 points (startup_1ms, every corner,
 core extracted). The trim search's nodeset now names the start-up's WAKEB,
 WAKE, sink gate and replica node as well, and the same ten samples at tt,
 1.08 V all converged.
+
+## Slow folding nodes after a low-power wake-up
+
+In low-power mode the amplifier's folding nodes nl and fl start from VDD at
+enable and take about 3 us to come down on the sink currents. Until then the
+output can only sink current, so once the start-up had released, VG was
+pulled 10 mV low and VREF rose by 45 mV. These figures come from scratch runs
+made while the replica start-up was built, and their bench and corner were
+not recorded. Two weak pulls (W 0.15 um, L 10 um), each behind a
+minimum-length switch against leakage, now take nl and fr down while WAKE is
+high. They are sized alike so that the output current is unchanged.
+
+## Fast WAKEB edge under the 1 ms supply ramp
+
+With fast edges on both WAKEB and WAKE, the 1 ms ramp of the replica
+start-up stopped with "timestep too small" at 8 of its 27 points
+(startup_1ms bench). The pull-up of WAKEB on the X side was made 20 um long,
+so that WAKEB rises over tens of nanoseconds at the release. The stops that
+remained, at 5 points, ended once the WAKE edge was slowed as well, which the
+section "Time step too small under the 1 ms supply ramp" describes.
