@@ -292,14 +292,25 @@ Findings
    * - W7
      - The amplifier is not the sizing tool's own search result.
      - medium
-     - Open; belongs with the model work.
-     - none yet.
+     - The tool now holds an estimate of the phase margin at the loop's worst
+       point that counts the input gate's lag on the tap and on VA. Its new
+       choice meets the margin but triples the wake-up peak, raises the
+       offset estimate and leaves two power-down operating points unsolved
+       on the extracted core, so the devices as built stay.
+     - sizing report, phase margin section: estimate 54.6 degrees for the
+       devices as built against 55.27 degrees in the stability bench
+       (fast_hot, -20 C, 1.32 V); the choice's bench runs are tabulated
+       there.
    * - W8
      - Comments in cells and benches tell long stories of how sizes were
        found.
      - low
-     - Open; belongs with the model work.
-     - none yet.
+     - Rewritten: a short reason above each device or group, labels, and
+       hazards in a sentence or two. The stories not told elsewhere moved to
+       the design failures.
+     - A script compared every touched file with its committed version after
+       stripping comments: no other line changed. op and wake_fast at tt,
+       27 C, 1.2 V printed the same figures before and after.
    * - L1
      - (layout) The core drawn by ``layout/hawref_core.py``: npn array 8 x 8
        with Q1 at the corners of the middle 4 x 4 and a dummy ring, R2A and

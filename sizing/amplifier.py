@@ -5,19 +5,40 @@ import math
 
 import numpy as np
 
-from . import ekv, fit
+from . import ekv, fit, geometry
 
 TEMP_C = 27.0
 HOT_C = 100.0
 VDD_TYPICAL = 1.2
 
-# loop. the stability bench put the phase margin at cold under 50 degrees
-# with 1.2 MHz, because the input gate on the tap and on VA adds lag there,
-# so the unity gain is lowered with a compensation capacitor on VG
+# loop unity gain aimed at, at typical. the search lowers it where the phase
+# margin at the worst point is not met
 GBW_HZ = 0.9e6
-COMP_CAP = 3.0e-12
 CORE_GAIN = 1.13
 MODE_RATIO = 8.0
+
+# cmim of the amplifier cell, XCC on VG (51 um square) and XCA on INM
+# (36.5 um square), and their share at cap_bcs
+COMP_CAP = 3.9e-12
+INM_CAP = 2.0e-12
+MIM_WORST = 0.9
+
+# phase margin at the loop's worst point, fast_hot, -20 C, 1.32 V, trim code 0.
+# each input sees a source driven from VG: weight (V/V), resistance, fixed
+# capacitance and the lag of the core mirror and ladder as one pole. from an
+# ac run of the extracted core and the ladder at that point with the
+# amplifier's inputs buffered, so neither the input gate nor XCA is in them
+TAP_SOURCE = (2.13, 81.7e3, 0.30e-12, 12.5e6)
+VA_SOURCE = (0.795, 26.7e3, 0.23e-12, 16.0e6)
+
+# the stability bench's unity gain at that point over the estimate at typical
+# below, 1.148 MHz against 0.707 MHz for the devices as built. it holds the
+# corner, the temperature and what the estimate leaves out, such as the tail
+# running above its finger ratio
+UNITY_GAIN_RISE = 1.624
+
+# the specification's 50 degrees and 5 for the amplifier's own layout
+PHASE_MARGIN_MIN = 55.0
 
 # fixed load at VG
 CORE_UNITS = 32
@@ -49,6 +70,11 @@ OFFSET_LIMIT = 0.6e-3
 # input cost about 20 degrees of phase margin at typical
 INPUT_CAP_MAX = 0.45e-12
 CURRENT_MAX = {"fast": 12e-6, "low power": 1e-6}
+
+# where no set of lengths meets the limits at GBW_HZ, the target comes down
+# in these steps
+UNITY_GAIN_STEPS_PER_DECADE = 100
+UNITY_GAIN_STEPS = 30
 
 # the IC used is the highest whose fast-mode current stays within this
 # fraction of the minimum of (9a)
@@ -88,10 +114,10 @@ DIODE_FINGERS_MAX = 24
 MODES = (("fast", 1.0), ("low power", MODE_RATIO))
 
 # the devices of cells/hawref_amp.spice and the bias diodes of
-# cells/hawref_bias.spice: type, L (um), fingers, finger width (um). they start
-# from the search below and were changed after the stability and wake-up
-# benches (input 3.5 um long and narrower, fold 1.5 um, sinks 4 um), so the
-# report evaluates them beside the search's own choice
+# cells/hawref_bias.spice: type, L (um), fingers, finger width (um). they come
+# from a hand iteration on the stability and wake-up benches, made while the
+# search did not yet hold the phase margin, so the report evaluates them beside
+# the search's own choice
 AS_BUILT = {
     "input": ("nmos", 3.5, 4, 12.0),
     "tail": ("nmos", 4.0, 17, 9.6),
@@ -104,12 +130,56 @@ AS_BUILT = {
     "ncas diode": ("nmos", 2.0, 1, 0.3),
 }
 
+# the search's choice before it held the phase margin (IC 0.063)
+EARLIER_SEARCH = {
+    "input": ("nmos", 2.0, 8, 9.3),
+    "tail": ("nmos", 2.0, 19, 7.83),
+    "tail cascode": ("nmos", 2.0, 16, 9.3),
+    "fold": ("pmos", 1.0, 20, 9.36),
+    "pcascode": ("pmos", 1.0, 6, 7.49),
+    "ncascode": ("nmos", 2.0, 4, 5.87),
+    "sink": ("nmos", 2.0, 3, 7.83),
+    "nbias diode": ("nmos", 2.0, 3, 7.83),
+    "ncas diode": ("nmos", 2.0, 1, 0.32),
+}
+
+# the search's choice with the phase margin held, as run in the benches
+SEARCH_RUN = {
+    "input": ("nmos", 2.0, 8, 8.35),
+    "tail": ("nmos", 3.5, 32, 7.27),
+    "tail cascode": ("nmos", 2.0, 14, 9.55),
+    "fold": ("pmos", 1.0, 18, 9.76),
+    "pcascode": ("pmos", 1.0, 6, 7.99),
+    "ncascode": ("nmos", 2.0, 4, 6.27),
+    "sink": ("nmos", 3.5, 6, 7.27),
+    "nbias diode": ("nmos", 3.5, 5, 7.27),
+    "ncas diode": ("nmos", 2.0, 1, 0.29),
+}
+
+# stability bench at the loop's worst point, core extracted: phase margin
+# (deg) and unity gain (Hz) in fast mode
+RECORDED = (
+    ("as built", AS_BUILT, 55.27, 1.148e6),
+    ("search before the phase limit", EARLIER_SEARCH, 52.36, 1.407e6),
+    ("search", SEARCH_RUN, 55.06, 1.415e6),
+)
+
 DEVICES = ("input", "tail", "tail cascode", "fold", "pcascode", "ncascode", "sink",
            "nbias diode", "ncas diode")
 INSTANCES = {
     "input": "XMIP XMIM", "tail": "XMT", "tail cascode": "XMTC", "fold": "XMSL XMSR",
     "pcascode": "XMCPL XMCPR", "ncascode": "XMCNL XMCNR", "sink": "XMNL XMNR",
     "nbias diode": "XMNB", "ncas diode": "XMNC",
+}
+# terminals of each instance in the amplifier and bias cells
+TERMINALS = {
+    "XMIP": "fl INP tail VSS", "XMIM": "fr INM tail VSS",
+    "XMT": "tailc NBIAS vsn VSS", "XMTC": "tail NCAS tailc VSS",
+    "XMSL": "fl fl VDD VDD", "XMSR": "fr fl VDD VDD",
+    "XMCPL": "nl nl fl VDD", "XMCPR": "VG nl fr VDD",
+    "XMCNL": "nl NCAS ml VSS", "XMCNR": "VG NCAS mr VSS",
+    "XMNL": "ml NBIAS vsn VSS", "XMNR": "mr NBIAS vsn VSS",
+    "XMNB": "NBIAS NBIAS VSS VSS", "XMNC": "NCAS NCAS VSS VSS",
 }
 PAIRED = ("input", "fold", "pcascode", "ncascode", "sink")
 BIAS_CELL = ("nbias diode", "ncas diode")
@@ -121,6 +191,38 @@ GATE_SET_BY = {"tail": "nbias diode", "sink": "nbias diode", "fold": "fold"}
 
 class SizingError(Exception):
     pass
+
+
+def closer(misses, candidate, reasons, lengths):
+    """Keep the miss of each input length with the fewest failures besides the phase
+    margin, then the highest margin."""
+    if candidate is None:
+        return
+    modes = candidate["figures"]["modes"]
+    margin = min(modes[mode]["phase"]["margin"] for mode, _ in MODES)
+    rank = (sum(not reason.startswith("the phase margin") for reason in reasons), -margin)
+    kept = misses.get(lengths[0])
+    if kept is None or rank < kept["rank"]:
+        misses[lengths[0]] = {"lengths": lengths, "ic": candidate["ic"], "rank": rank,
+                              "reasons": reasons}
+
+
+def sizes_of(devices):
+    """Type, L, fingers and finger width of each device, as in AS_BUILT."""
+    return {row["name"]: (row["type"], row["l_um"], row["ng"], round(row["finger_um"], 2))
+            for row in devices}
+
+
+def instance_lines(devices):
+    """SPICE lines of the devices, with the junctions of their fingers."""
+    lines = []
+    for row in devices:
+        junctions = geometry.spice_text(geometry.junctions(row["w_um"], row["ng"]))
+        for name in INSTANCES[row["name"]].split():
+            lines.append("%s %s sg13_lv_%s w=%.6gu l=%.6gu ng=%d %s"
+                         % (name, TERMINALS[name], row["type"], row["w_um"], row["l_um"],
+                            row["ng"], junctions))
+    return lines
 
 
 def thermal_voltage(temp_c=TEMP_C):
@@ -158,6 +260,45 @@ def on_grid(width, round_down=False):
 def saturation_voltage(ic, temp_c=TEMP_C):
     """EKV estimate 2 UT sqrt(IC + 1/4) + 3 UT, 4 UT in weak inversion."""
     return thermal_voltage(temp_c) * (2.0 * math.sqrt(ic + 0.25) + 3.0)
+
+
+def input_source(source):
+    """An input's source from VG as floats: weight, resistance, capacitance, pole (Hz)."""
+    try:
+        values = tuple(float(value) for value in source)
+    except (TypeError, ValueError):
+        values = ()
+    if len(values) != 4 or any(math.isnan(value) or value < 0.0 for value in values) \
+            or values[3] == 0.0:
+        raise SizingError("an input source is weight, resistance, capacitance and pole, none "
+                          "negative and the pole above zero, not %r" % (source,))
+    return values
+
+
+def source_response(frequency, source):
+    """Voltage of one input per volt of VG."""
+    weight, resistance, capacitance, pole = input_source(source)
+    s = 2j * math.pi * frequency
+    return weight / ((1.0 + s / (2.0 * math.pi * pole)) * (1.0 + s * resistance * capacitance))
+
+
+def input_lag(frequency, tap, va):
+    """Lag in degrees of v(INP) - v(INM) behind VG at frequency.
+
+    Each input is a source from VG (weight, resistance, capacitance to VSS,
+    pole); the gate capacitance of the input is part of the capacitance.
+    """
+    try:
+        frequency = float(frequency)
+    except (TypeError, ValueError):
+        frequency = math.nan
+    if not frequency >= 0.0 or math.isinf(frequency):
+        raise SizingError("the frequency must be a number of 0 Hz or more")
+    if not input_source(tap)[0] > input_source(va)[0]:
+        raise SizingError("the tap weight %r must exceed the VA weight %r, or the loop "
+                          "is not negative" % (tap[0], va[0]))
+    difference = source_response(frequency, tap) - source_response(frequency, va)
+    return -math.degrees(math.atan2(difference.imag, difference.real))
 
 
 def _log_interp(x, xs, ys):
@@ -257,10 +398,14 @@ class Amplifier:
         self.bias_units = BIAS_LEGS * BIAS_LEG_UNITS
         self.mirror_width_um = CORE_UNITS * CORE_UNIT_W_UM + self.bias_units * BIAS_LEG_W_UM
         self.load_fixed = self.mirror_width_um * per_width + WIRE_VG + COMP_CAP
-        self.omega_u = 2.0 * math.pi * GBW_HZ / CORE_GAIN
+        self.aim(GBW_HZ)
         unit_current = CORE_UNIT_CURRENT * (BIAS_LEG_W_UM / BIAS_LEG_L_UM) \
             / (CORE_UNIT_W_UM / CORE_UNIT_L_UM)
         self.leg_current = BIAS_LEG_UNITS * unit_current
+
+    def aim(self, gbw):
+        self.gbw = gbw
+        self.omega_u = 2.0 * math.pi * gbw / CORE_GAIN
 
     def fitted(self, device_type, length):
         return self.fits[(device_type, length)]
@@ -315,7 +460,7 @@ class Amplifier:
         for _ in range(50):
             omega, kappa = self.normalised(input_fit, ic)
             following = ekv.ic_opt_numeric(kappa * omega, input_fit["lambda_c"])
-            if abs(following - ic) < 1e-9 * following:
+            if abs(following - ic) < 1e-6 * following:
                 break
             ic = following
         else:
@@ -477,6 +622,7 @@ class Amplifier:
                 poles[node] = {"cap": cap, "gm": value(row, "gm"), "frequency": frequency,
                                "ratio": frequency / gbw}
             result["modes"][mode] = {
+                "phase": self.phase(gbw, self.capacitance(input_row, "cgg", mode), poles),
                 "current": 2.0 * value(fold, "current"),
                 "current_max": CURRENT_MAX[mode],
                 "bias_current": BIAS_LEGS * self.leg_current / (1.0 if mode == "fast"
@@ -486,18 +632,37 @@ class Amplifier:
             }
         return result
 
+    @staticmethod
+    def phase(gbw, input_cap, poles):
+        """Phase margin at the loop's worst point, with the lag of each part."""
+        unity = gbw * UNITY_GAIN_RISE
+        tap = TAP_SOURCE[:2] + (TAP_SOURCE[2] + input_cap, TAP_SOURCE[3])
+        va = VA_SOURCE[:2] + (VA_SOURCE[2] + INM_CAP * MIM_WORST + input_cap, VA_SOURCE[3])
+        fold = poles["fl (fold gm)"]["ratio"]
+        output = poles["fr (pcascode gm)"]["ratio"]
+        lags = {
+            "input": input_lag(unity, tap, va),
+            "fold": math.degrees(math.atan(1.0 / fold) - math.atan(0.5 / fold)),
+            "output": math.degrees(math.atan(1.0 / output)),
+        }
+        return {"unity": unity, "lags": lags, "margin": 90.0 - sum(lags.values())}
+
     def as_built(self):
-        """The netlist's devices at the currents their finger counts set."""
-        unit = self.leg_current / AS_BUILT["nbias diode"][2]
-        tail = AS_BUILT["tail"][2] * unit
-        branch = AS_BUILT["sink"][2] * unit
+        return self.evaluate(AS_BUILT)
+
+    def evaluate(self, sizes):
+        """Devices given as type, L, fingers and finger width, at the currents their
+        finger counts set."""
+        unit = self.leg_current / sizes["nbias diode"][2]
+        tail = sizes["tail"][2] * unit
+        branch = sizes["sink"][2] * unit
         currents = {"input": tail / 2.0, "tail": tail, "tail cascode": tail,
                     "fold": tail / 2.0 + branch, "pcascode": branch, "ncascode": branch,
                     "sink": branch, "nbias diode": self.leg_current,
                     "ncas diode": self.leg_current}
         table = {}
         for name in DEVICES:
-            device_type, length, fingers, finger = AS_BUILT[name]
+            device_type, length, fingers, finger = sizes[name]
             table[name] = self.device(name, device_type, length, currents[name],
                                       finger * fingers, fingers)
         return {"devices": [table[name] for name in DEVICES], "by_name": table,
@@ -511,7 +676,8 @@ class Amplifier:
             return None, [str(error)]
         return candidate, self.failures(candidate)
 
-    def failures(self, candidate):
+    @staticmethod
+    def failures(candidate):
         if candidate is None:
             return ["the loop unity gain cannot be reached"]
         figures = candidate["figures"]
@@ -526,6 +692,9 @@ class Amplifier:
         if figures["input_cap"] > INPUT_CAP_MAX:
             reasons.append("the input gate capacitance would be %.3f pF"
                            % (figures["input_cap"] * 1e12))
+        margin = min(figures["modes"][mode]["phase"]["margin"] for mode, _ in MODES)
+        if margin < PHASE_MARGIN_MIN:
+            reasons.append("the phase margin would be %.1f degrees at the worst point" % margin)
         ratio = min(pole["ratio"] for mode, _ in MODES
                     for pole in figures["modes"][mode]["poles"].values())
         if ratio < POLE_RATIO_MIN:
@@ -539,7 +708,12 @@ class Amplifier:
                                                       candidate["lengths"]))
 
     def search(self):
-        """Lengths at the IC used; a lower IC only where no set of lengths fits there."""
+        """Lengths at the IC used; a lower IC only where no set of lengths fits there.
+
+        Returns the choice, None where no set fits at any IC, the optima, and the
+        closest miss of each input length: at the IC of the rule where a lower IC
+        was chosen, over every IC tried where no set fits.
+        """
         optima = {length: self.optimum(length) for length in SEARCH_L_UM}
         sets = [lengths for lengths in itertools.product(SEARCH_L_UM, repeat=3)
                 if lengths[2] <= NBIAS_L_MAX_UM]
@@ -549,14 +723,12 @@ class Amplifier:
             candidate, reasons = self.attempt(optima[lengths[0]]["ic_used"], lengths)
             if not reasons:
                 at_used.append(candidate)
-            elif candidate is not None:
-                offset = max(candidate["figures"]["modes"][mode]["offset"] for mode, _ in MODES)
-                if lengths[0] not in misses or offset < misses[lengths[0]]["offset"]:
-                    misses[lengths[0]] = {"lengths": lengths, "offset": offset,
-                                          "reasons": reasons}
+            else:
+                closer(misses, candidate, reasons, lengths)
         if at_used:
             return self.choose(at_used), optima, None
         lowered = []
+        closest = dict(misses)
         for lengths in sets:
             optimum = optima[lengths[0]]
             steps = int(math.floor(IC_STEPS_PER_DECADE
@@ -567,10 +739,9 @@ class Amplifier:
                 if not reasons:
                     lowered.append(candidate)
                     break
+                closer(closest, candidate, reasons, lengths)
         if not lowered:
-            raise SizingError("no IC between IC_opt and the IC used and no choice of lengths "
-                              "meets %.2f mV offset, %.2f pF at the input and the pole ratio"
-                              % (OFFSET_LIMIT * 1e3, INPUT_CAP_MAX * 1e12))
+            return None, optima, closest
         return self.choose(lowered), optima, misses
 
     # bias checks
@@ -619,8 +790,22 @@ class Amplifier:
                          "ic_needed": needed})
         return rows
 
+    def aimed(self):
+        """Search at the target unity gain, lowered in steps until a set of lengths fits."""
+        missed = []
+        for step in range(UNITY_GAIN_STEPS + 1):
+            gbw = GBW_HZ * 10.0 ** (-step / UNITY_GAIN_STEPS_PER_DECADE)
+            self.aim(gbw)
+            final, optima, forced = self.search()
+            if final is not None:
+                return final, optima, forced, missed
+            missed.append({"gbw": gbw, "misses": forced})
+        raise SizingError("no IC between IC_opt and the IC of the rule and no choice of lengths "
+                          "meets the limits at a loop unity gain of %.3f MHz or more"
+                          % (missed[-1]["gbw"] * 1e-6))
+
     def design(self):
-        final, optima, forced = self.search()
+        final, optima, forced, missed = self.aimed()
         best = final
         optimum = optima[best["lengths"][0]]
         compare = {label: self.layout(ic, best["lengths"], False)
@@ -644,6 +829,8 @@ class Amplifier:
             "optima": optima,
             "ic": best["ic"],
             "lengths": best["lengths"],
+            "gbw": self.gbw,
+            "missed": missed,
             "forced": forced,
             "compare": compare,
             "final": final,
@@ -652,6 +839,9 @@ class Amplifier:
             "headroom": self.headroom(final["by_name"]),
             "floors": self.floors(final["by_name"]),
             "as_built": self.as_built(),
+            "recorded": [{"label": label, "evaluated": self.evaluate(sizes), "margin": margin,
+                          "unity": unity} for label, sizes, margin, unity in RECORDED],
+            "search_run": sizes_of(final["devices"]) == SEARCH_RUN,
         }
 
 

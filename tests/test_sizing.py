@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sizing import ekv, fit
+from sizing import amplifier, ekv, fit
 from sizing.table import TableError, read_table
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -166,3 +166,124 @@ def test_ic_within_is_the_highest_inside_the_window():
 def test_pinch_off_norm():
     assert float(ekv.pinch_off_norm(1.0)) == pytest.approx(2.0 * np.log(np.e - 1.0), rel=1e-12)
     assert float(ekv.pinch_off_norm(1e-4)) == pytest.approx(np.log(1e-4), abs=0.02)
+
+
+# phase margin at the loop's worst point
+
+R_TAP = 70e3
+C_TAP = 1e-12
+POLE_HZ = 1.0 / (2.0 * np.pi * R_TAP * C_TAP)
+NO_SOURCE = (0.0, 1.0, 0.0, np.inf)
+
+
+@pytest.mark.parametrize("frequency, expected", [
+    (POLE_HZ, 45.0), (POLE_HZ / np.sqrt(3.0), 30.0), (POLE_HZ * np.sqrt(3.0), 60.0)])
+def test_input_lag_of_one_pole(frequency, expected):
+    lag = amplifier.input_lag(frequency, (1.0, R_TAP, C_TAP, np.inf), NO_SOURCE)
+    assert lag == pytest.approx(expected, abs=0.01)
+
+
+def test_mirror_pole_is_in_hertz():
+    lag = amplifier.input_lag(2e6, (1.0, 0.0, 0.0, 2e6), NO_SOURCE)
+    assert lag == pytest.approx(45.0, abs=0.01)
+
+
+def test_equal_time_constants_lag_as_one():
+    lag = amplifier.input_lag(POLE_HZ, (2.0, R_TAP, C_TAP, np.inf), (1.0, R_TAP, C_TAP, np.inf))
+    assert lag == pytest.approx(45.0, abs=0.01)
+
+
+def test_slower_va_takes_lag_off_the_difference():
+    # 2 / (1 + j) - 1 / (1 + 2j) = 0.8 - 0.6j
+    lag = amplifier.input_lag(POLE_HZ, (2.0, R_TAP, C_TAP, np.inf),
+                              (1.0, R_TAP, 2.0 * C_TAP, np.inf))
+    assert lag == pytest.approx(np.degrees(np.arctan(0.75)), abs=0.01)
+
+
+def test_slower_tap_adds_lag_to_the_difference():
+    # 2 / (1 + 2j) - 1 / (1 + j) = -0.1 - 0.3j
+    lag = amplifier.input_lag(POLE_HZ, (2.0, R_TAP, 2.0 * C_TAP, np.inf),
+                              (1.0, R_TAP, C_TAP, np.inf))
+    assert lag == pytest.approx(180.0 - np.degrees(np.arctan(3.0)), abs=0.01)
+
+
+@pytest.mark.parametrize("tap, va", [
+    (None, NO_SOURCE),
+    ((1.0, R_TAP, C_TAP, np.inf), None),
+    ((1.0, R_TAP, C_TAP), NO_SOURCE),
+    ((1.0, "70k", C_TAP, np.inf), NO_SOURCE),
+    ((1.0, np.nan, C_TAP, np.inf), NO_SOURCE),
+    ((1.0, -R_TAP, C_TAP, np.inf), NO_SOURCE),
+    ((1.0, R_TAP, C_TAP, 0.0), NO_SOURCE),
+    ((1.0, R_TAP, C_TAP, np.inf), (1.0, R_TAP, C_TAP, np.inf)),
+    ((0.5, R_TAP, C_TAP, np.inf), (1.0, R_TAP, C_TAP, np.inf)),
+])
+def test_input_lag_rejects_a_bad_source(tap, va):
+    with pytest.raises(amplifier.SizingError):
+        amplifier.input_lag(POLE_HZ, tap, va)
+
+
+def test_input_lag_rejects_a_bad_frequency():
+    for frequency in (-1.0, np.nan, None):
+        with pytest.raises(amplifier.SizingError):
+            amplifier.input_lag(frequency, (1.0, R_TAP, C_TAP, np.inf), NO_SOURCE)
+
+
+def poles(fold, output):
+    return {"fl (fold gm)": {"ratio": fold}, "fr (pcascode gm)": {"ratio": output}}
+
+
+def test_phase_margin_adds_the_lags(monkeypatch):
+    monkeypatch.setattr(amplifier, "TAP_SOURCE", (1.0, R_TAP, 0.0, np.inf))
+    monkeypatch.setattr(amplifier, "VA_SOURCE", NO_SOURCE)
+    monkeypatch.setattr(amplifier, "INM_CAP", 0.0)
+    monkeypatch.setattr(amplifier, "UNITY_GAIN_RISE", 2.0)
+    phase = amplifier.Amplifier.phase(POLE_HZ / 2.0, C_TAP, poles(1.0, 1.0))
+    assert phase["unity"] == pytest.approx(POLE_HZ)
+    assert phase["lags"]["input"] == pytest.approx(45.0, abs=0.01)
+    # the fold node is a mirror input, a pole with a zero at twice its frequency
+    assert phase["lags"]["fold"] == pytest.approx(45.0 - np.degrees(np.arctan(0.5)), abs=0.01)
+    assert phase["lags"]["output"] == pytest.approx(45.0, abs=0.01)
+    assert phase["margin"] == pytest.approx(np.degrees(np.arctan(0.5)) - 45.0, abs=0.01)
+
+
+def candidate(margins):
+    modes = {}
+    for (mode, _), margin in zip(amplifier.MODES, margins):
+        modes[mode] = {"current": 1e-7, "offset": 0.1e-3, "phase": {"margin": margin},
+                       "poles": poles(20.0, 20.0)}
+    return {"figures": {"modes": modes, "input_cap": 0.1e-12}}
+
+
+@pytest.mark.parametrize("margins", [(50.0, 60.0), (60.0, 50.0)])
+def test_failures_take_the_lower_margin(margins):
+    reasons = amplifier.Amplifier.failures(candidate(margins))
+    assert reasons == ["the phase margin would be 50.0 degrees at the worst point"]
+
+
+def test_failures_pass_both_margins_at_the_limit():
+    limit = amplifier.PHASE_MARGIN_MIN
+    assert amplifier.Amplifier.failures(candidate((limit, limit + 20.0))) == []
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_closest_miss_prefers_the_phase_margin_alone(order):
+    offset = ["the offset sigma would be 0.700 mV"]
+    phase = ["the phase margin would be 53.0 degrees at the worst point"]
+    tries = [(candidate((70.0, 80.0)), offset, (2.0, 1.0, 1.0)),
+             (candidate((53.0, 80.0)), phase, (2.0, 1.0, 4.0))]
+    misses = {}
+    for index in order:
+        tried, reasons, lengths = tries[index]
+        tried["ic"] = 0.1
+        amplifier.closer(misses, tried, reasons, lengths)
+    assert misses[2.0]["lengths"] == (2.0, 1.0, 4.0)
+
+
+def test_instance_lines_carry_the_junctions():
+    row = {"name": "input", "type": "nmos", "w_um": 48.0, "l_um": 3.5, "ng": 4}
+    assert amplifier.instance_lines([row]) == [
+        "XMIP fl INP tail VSS sg13_lv_nmos w=48u l=3.5u ng=4 as=12.72p ad=9.12p ps=74.12u "
+        "pd=49.52u",
+        "XMIM fr INM tail VSS sg13_lv_nmos w=48u l=3.5u ng=4 as=12.72p ad=9.12p ps=74.12u "
+        "pd=49.52u"]

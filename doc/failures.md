@@ -114,6 +114,19 @@ iteration, with a 3.5 um input, a 1.5 um fold and 4 um sinks, gave 53.0
 degrees and no stall, so they were kept, and the sizing report evaluates them
 in its section on the devices as built.
 
+The tool did not know the lag of the input gate on the tap and on VA. It now
+estimates the phase margin at the loop's worst point from the source
+resistance and capacitance of both inputs, taken from an ac run of the
+extracted core and ladder, and holds it to 55 degrees. Its new choice (input
+2 um, fold 1 um, sink 3.5 um, loop unity gain 0.84 MHz) gave 55.06 degrees and
+a wake-up of 1.75 us, but a wake-up peak of 18.5 mV against 5.7 mV, and two
+operating points with EN low at fast_hot, 100 C, 1.32 V did not converge on
+the extracted core. The extracted core carries its npn13G2 units without the
+schematic's selft=0, so their self-heating is on there, and the same
+power-down run converged once selft=0 was added to the extracted units.
+The devices as built stay (sizing report, sections on the phase margin and on
+the search's choice in the benches).
+
 ## False operating point in a temperature sweep
 
 In one mismatch sample at tt (seed 6, 1.2 V) the trim bench reported a box
