@@ -344,3 +344,16 @@ start-up stopped with "timestep too small" at 8 of its 27 points
 so that WAKEB rises over tens of nanoseconds at the release. The stops that
 remained, at 5 points, ended once the WAKE edge was slowed as well, which the
 section "Time step too small under the 1 ms supply ramp" describes.
+
+## Second DC solution in one trim sweep on the schematic core
+
+With every block as schematic, one of 90 trim runs gave no value (tt, 1.08 V,
+sample 1): the temperature sweep's first point at 25 C landed at 798 mV
+against 599.0 mV from the operating point at 27 C, and the bench stopped with
+an error as it should. A replay of that session's commands gave the same
+point with VG 30 mV low, VA and the tap 11 mV high and the start-up released,
+while an operating point at the same temperature, solved on its own, gave the
+intended state. Starting the sweeps at 27 C instead of 25 C found the same
+second solution, so that change was not kept. The extracted core gave values
+in all 90 runs of the same seeds. The cause is open; the bench reports such a
+run as an error and never as a figure.
