@@ -350,10 +350,10 @@ section "Time step too small under the 1 ms supply ramp" describes.
 With every block as schematic, one of 90 trim runs gave no value (tt, 1.08 V,
 sample 1): the temperature sweep's first point at 25 C landed at 798 mV
 against 599.0 mV from the operating point at 27 C, and the bench stopped with
-an error as it should. A replay of that session's commands gave the same
-point with VG 30 mV low, VA and the tap 11 mV high and the start-up released,
-while an operating point at the same temperature, solved on its own, gave the
-intended state. Starting the sweeps at 27 C instead of 25 C found the same
-second solution, so that change was not kept. The extracted core gave values
+an error as it should. Starting the sweeps at 27 C instead of 25 C found the
+same kind of solution, 796 mV at 27 C, so that change was not kept. A replay
+of that session's commands showed it with VG 30 mV low, VA and the tap 11 mV
+high and the start-up released, while the operating point at 27 C, solved
+just before in the same session, gave 599.0 mV. The extracted core gave values
 in all 90 runs of the same seeds. The cause is open; the bench reports such a
 run as an error and never as a figure.
