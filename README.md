@@ -52,55 +52,64 @@ chooses the tap, which sets both the level and the PTAT slope.
 
 ## Results
 
-The design as committed has not passed a whole sign-off run yet. Its run on
-a fresh clone (`bash .ci/run`, core extracted) ended in SIGNOFF FAIL: the
-operating point of the trim bench did not converge in two of 90 runs (tt,
-1.08 V, sample 5), nor that of wake_fast and wake_lp at slow_cold, 27 C,
-1.08 V, and the 1 ms supply ramp stopped on a time step at fast_hot, 27 C,
-1.2 V; tempco_fast and tempco_lp missed in one of ten samples (66.6 and
-67.3 ppm/C, sample 7, tt and slow_cold, 1.32 V). The run named two more
-failing items only in its report, which was not read before this was written. The table below is still the one of the
-first circuit, from its last whole run on the schematic, and does not describe
-the new start-up, bias drive or drawn core.
+The figures below come from two runs of the same commit and the same seeds.
+"Extracted" is the whole sign-off run (`bash .ci/run` on a fresh clone, which
+runs `signoff run signoff/hawref.toml`), with the core as its extracted
+layout and the other four blocks as schematic with estimated wire loads. It
+ended in SIGNOFF OPEN: every failing row is on the pending list.
+"Schematic" is `signoff sim signoff/hawref.toml` over the same benches with
+`--schematic`, every block as schematic. Both simulate the corners tt,
+slow_cold and fast_hot over the points each row names, with ten fixed-seed
+mismatch samples where a row asks for them. The worst value is given, and
+for the extracted run the place where it occurs. The extracted core carries
+its npn13G2 units with the kit's default self-heating, the schematic with
+self-heating off.
 
-Every figure below is from the schematic, with junction areas and estimated
-wire loads and without layout. It comes from the last whole sign-off run,
-`signoff run signoff/hawref.toml` inside `make test` on a fresh clone, which
-simulates the project's benches in ngspice at the corners tt, slow_cold and
-fast_hot over the points each row names, with ten fixed-seed mismatch samples
-where a row asks for them. The worst value is given with the place where it
-occurs.
+| Row | Limit | Schematic | Extracted | Where (extracted) |
+|---|---|---|---|---|
+| VREF, code 16, typical | 594 to 606 mV | 597.7 mV | 597.7 mV | tt, 1.2 V, 27 C |
+| VREF, code 16, all corners and points | 570 to 630 mV | 594.7 to 601.0 mV | 594.6 to 601.0 mV | fast_hot, 100 C, 1.08 V (low end) |
+| VREF untrimmed, 27 C (reported) | none | 586.3 to 609.2 mV | 583.2 to 617.3 mV | slow_cold, 1.08 V, sample 9 (high end) |
+| VREF after trim, fast mode, 27 C | 596 to 604 mV | 598.3 to 601.6 mV | 598.7 to 601.7 mV | tt, 1.08 V, sample 7 |
+| VREF after trim, low-power mode, 27 C | 596 to 604 mV | 596.9 to 600.8 mV | 597.5 to 601.0 mV | fast_hot, 1.32 V, sample 2 |
+| Box tempco after trim, fast mode | at most 60 ppm/C | 64.8 ppm/C, missed | 66.6 ppm/C, missed | slow_cold, 1.32 V, sample 7 |
+| Box tempco after trim, low-power mode | at most 60 ppm/C | 66.1 ppm/C, missed | 67.3 ppm/C, missed | tt, 1.32 V, sample 7 |
+| Box tempco, stretch | at most 30 ppm/C | missed | missed, 31 of 90 above | |
+| VREF at code 2, mean plus 3 sigma | at most 600 mV | 574.3 mV | 578.0 mV | slow_cold, 1.2 V |
+| VREF at code 29, mean minus 3 sigma | at least 600 mV | 615.2 mV | 608.3 mV | fast_hot, 1.2 V |
+| Fast-mode wake-up into 5 pF, to 0.5 % | at most 2 us | 1.75 us | 1.85 us | slow_cold, 100 C, 1.08 V |
+| Low-power wake-up | at most 25 us | 1.72 us | 1.81 us | slow_cold, 100 C, 1.08 V |
+| Wake-up peak above final, fast / low-power | at most 30 mV | 9.9 / 10.1 mV | 5.7 / 6.1 mV | slow_cold, -20 C, 1.32 V |
+| Supply current, fast mode | at most 50 uA | 27.9 uA | 27.9 uA | tt, 1.2 V, 27 C |
+| Supply current, low-power mode | at most 25 uA | 21.4 uA | 21.4 uA | tt, 1.2 V, 27 C |
+| Power-down current | at most 100 nA | 30.5 nA | 30.0 nA | fast_hot, 1.32 V, 100 C |
+| Phase margin, fast mode, codes 0, 16, 31 | at least 50 deg | 56.8 deg | 55.3 deg | fast_hot, -20 C, 1.32 V |
+| Phase margin, low-power mode | at least 50 deg | 78.7 deg | 78.9 deg | fast_hot, 100 C, 1.32 V |
+| Start-up error, 1 us ramp, fast / low-power | at most 0.5 % | 0.065 / 0.155 % | 0.165 / 0.156 % | slow_cold, 100 C, 1.08 V / tt, 27 C, 1.08 V |
+| Start-up error, 1 ms ramp, fast / low-power | at most 0.5 % | 0.0048 / 0.0014 % | 0.0005 / 0.0014 % | slow_cold, 100 C, 1.32 V |
+| Start-up, 1 us ramp, slow_cold, -20 C, 1.08 V, 10 samples, fast / low-power | at most 0.5 % | 0.033 / 0.097 % | 0.075 / 0.103 % | samples 9 and 5 |
+| Start-up peak above final, 1 us ramp, fast / low-power | at most 30 mV | 2.5 / 3.3 mV | 0 / 1.1 mV | fast_hot, 27 C, 1.08 V |
+| Start-up peak above final, 1 ms ramp, fast / low-power | at most 30 mV | 237 / 191 mV, missed | 237 / 191 mV, missed | slow_cold, -20 C, 1.32 V |
+| Mode change, disturbance to low power / to fast | at most 6 mV | 1.67 / 1.45 mV | 1.68 / 1.45 mV | fast_hot, -20 C, 1.08 V / slow_cold, -20 C, 1.32 V |
+| Mode change, time outside 0.5 % | at most 2 / 25 us | 0 / 0 us | 0 / 0 us | every point |
+| PSRR at 100 kHz, fast mode (stretch) | at least 30 dB | 33.9 dB | 34.9 dB | slow_cold |
+| Line regulation (reported) | none | -4.55 to 1.23 mV/V | -4.55 to 1.18 mV/V | |
+| Model wake-up against transistors | within 15 % | not built | not built | |
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| VREF, code 16, typical | 594 to 606 mV | 599.2 mV | tt, 1.2 V, 27 C |
-| VREF, code 16, all corners, -20 to 100 C, 1.08 to 1.32 V | 570 to 630 mV | 595.9 to 602.5 mV | fast_hot, 100 C, 1.08 V |
-| VREF untrimmed, 27 C, 10 samples (reported) | none | 587.7 to 610.6 mV | all three corners |
-| VREF after trim, fast mode, 27 C, 10 samples | 596 to 604 mV | 598.5 to 601.7 mV | slow_cold, 1.08 V, sample 3 |
-| VREF after trim, low-power mode, 27 C, 10 samples | 596 to 604 mV | 597.5 to 600.9 mV | tt, 1.32 V, sample 5 |
-| Box tempco after trim, fast mode, 10 samples | at most 60 ppm/C | 52.6 ppm/C | fast_hot, 1.08 V, sample 10 |
-| Box tempco after trim, low-power mode, 10 samples | at most 60 ppm/C | 52.5 ppm/C | fast_hot, 1.08 V, sample 10 |
-| Box tempco, stretch | at most 30 ppm/C | 52.6 ppm/C, missed | fast_hot, 1.08 V, sample 10 |
-| VREF at code 2, mean plus 3 sigma (project row) | at most 600 mV | 575.6 mV | slow_cold, 1.2 V |
-| VREF at code 29, mean minus 3 sigma (project row) | at least 600 mV | 616.8 mV | fast_hot, 1.2 V |
-| Fast-mode wake-up into 5 pF, to 0.5 % | at most 2 us | 1.85 us | slow_cold, 100 C, 1.08 V |
-| Low-power wake-up | at most 25 us | 7.62 us | slow_cold, 27 C, 1.08 V |
-| Supply current, fast mode | at most 50 uA | 27.8 uA | tt, 1.2 V, 27 C |
-| Supply current, low-power mode | at most 25 uA | 21.3 uA | tt, 1.2 V, 27 C |
-| Power-down current, FAST low and high | at most 100 nA | 30.9 nA | fast_hot, 1.32 V, 100 C |
-| Phase margin, fast mode, codes 0, 16, 31 | at least 50 deg | 53.0 deg | fast_hot, -20 C, 1.32 V |
-| Phase margin, low-power mode, codes 0, 16, 31 | at least 50 deg | 77.4 deg | fast_hot, 100 C, 1.32 V |
-| Start-up error, 1 us supply ramp, fast mode | at most 0.5 % | 0.068 % | slow_cold, 100 C, 1.32 V |
-| Start-up error, 1 us supply ramp, low-power mode | at most 0.5 % | 0.0003 % | slow_cold, 27 C, 1.32 V |
-| Start-up error, 1 ms supply ramp, fast / low-power | at most 0.5 % | 0.0005 % / 0.0002 % | slow_cold, 100 C / fast_hot, 27 C, 1.32 V |
-| Start-up, 1 us ramp, slow_cold, -20 C, 1.08 V, 10 samples, fast / low-power | at most 0.5 % | 0.022 % / 0.0001 % | samples 4 and 8 |
-| PSRR at 100 kHz, fast mode (stretch) | at least 30 dB | 35.2 dB | slow_cold |
-| Model wake-up against transistors | within 15 % | not built | |
+One trim run of the 90 in the schematic run gave no value (tt, 1.08 V,
+sample 1): its temperature sweep found a second DC solution, which the bench
+reports as an error (design failures, second DC solution in one trim sweep).
+The schematic figures of the trimmed rows are the worst of the other 89. Over
+the 90 trim runs of the extracted run the chosen code lay between 11 and 22,
+and VREF in low-power mode sat 0.48 to 1.45 mV below fast mode.
 
-Over the 90 trim runs the chosen code lay between 13 and 20, and VREF in
-low-power mode sat 0.45 to 1.44 mV below fast mode (trim bench, same runs).
-The model row and the parts not built yet are in `signoff/pending` with
-their reasons.
+Forty mismatch samples of the trim bench at fast_hot, 27 C, 1.08 V
+(extracted core, `signoff sim signoff/hawref.toml trim --corner fast_hot
+--samples 40 --at vdd=1.08 --at temp=27`) gave a fast-mode tempco of 2.0 to
+66.9 ppm/C, mean 25.9, sigma 15.8 and mean plus three sigma 73.4 ppm/C, with
+21 of 40 within the 30 ppm/C stretch row. The rows that miss are in
+`signoff/pending` with their best figures and the attempts made, and the
+design failures record the causes.
 
 ## Set-up
 
@@ -125,9 +134,10 @@ The project needs `signoff`, the sign-off tool of this workplace, on the path
 limits, with ten fixed-seed mismatch samples where a row asks for them, and
 holds each figure to the specification. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. The last CI run on 8 cores took 6.3 minutes from a fresh clone, of
-which the specification's rows took 330 s and the planted fault 22 s. It
-ended in SIGNOFF OPEN.
+list. The last CI run took 24 minutes from a fresh clone on 8 cores shared
+with other simulations, of which the specification's rows took 1349 s and the
+planted fault 53 s. It ended in SIGNOFF OPEN for hawref and SIGNOFF PASS for
+hawref_core.
 
 ## Layout
 
