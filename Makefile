@@ -1,12 +1,13 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
+OPENVAF ?= openvaf
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all generated layout layout-png sizing wake test pytest signoff crossings clean
+.PHONY: all generated layout layout-png model sizing wake test pytest signoff crossings model-trim model-psrr datasheet clean
 
-all: generated layout wake
+all: generated layout model wake
 
 generated: build/gen/hawref_trim.spice build/gen/sizing_report.md
 
@@ -17,6 +18,12 @@ build/gen/hawref_trim.spice: cells/trim_netlist.py
 build/gen/sizing_report.md: $(wildcard sizing/*.py)
 	mkdir -p build/gen
 	$(PYTHON) -m sizing.report --out $@ --workdir build/sizing
+
+model: build/model/hawref.osdi
+
+build/model/hawref.osdi: model/hawref.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 layout:
 	mkdir -p build/layout
@@ -39,7 +46,7 @@ test: generated pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: generated layout
+signoff: generated layout model
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		echo "--- $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -57,6 +64,24 @@ crossings:
 			--corner ss_passive_fast,ff_passive_slow --at temp=-20,100 --at vdd=1.08,1.32; \
 		echo "--- $$bench: exit $$?"; \
 	done
+
+# records through the model, outside CI, each with the parameters that the
+# model bench took at its corner
+model-trim: model layout
+	$(SIGNOFF) sim signoff/hawref.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/model/trim
+	$(PYTHON) benches/model_records.py trim --out build/model/records --params \
+		tt=build/model/trim/spec/model/tt/model_params.txt \
+		slow_cold=build/model/trim/spec/model/slow_cold/model_params.txt \
+		fast_hot=build/model/trim/spec/model/fast_hot/model_params.txt
+
+model-psrr: model layout
+	$(SIGNOFF) sim signoff/hawref.toml model psrr --corner tt -j 2 --out build/model/psrr
+	$(PYTHON) benches/model_records.py psrr --out build/model/records \
+		--params tt=build/model/psrr/spec/model/tt/model_params.txt --values build/model/psrr/spec/values.csv
+
+# the datasheet's plots from the last whole sign-off run in build/signoff
+datasheet: layout-png
+	$(PYTHON) doc/plot_datasheet.py --spec build/signoff/hawref/spec --out doc
 
 clean:
 	rm -rf build
