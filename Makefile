@@ -79,8 +79,9 @@ model-psrr: model layout
 	$(PYTHON) benches/model_records.py psrr --out build/model/records \
 		--params tt=build/model/psrr/spec/model/tt/model_params.txt --values build/model/psrr/spec/values.csv
 
-# the datasheet's plots from the last whole sign-off run in build/signoff
-datasheet: layout-png
+# the datasheet's plots from the last whole sign-off run in build/signoff and
+# the model's PSRR record
+datasheet: layout-png model-psrr
 	$(PYTHON) doc/plot_datasheet.py --spec build/signoff/hawref/spec --out doc
 
 clean:

@@ -11,10 +11,16 @@ Rfast fast_src fast 1k
 .include benches/code16.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 20 1k 10meg
 meas ac gain_100k find vdb(vref) at=100k
 let psrr_fast_db = -gain_100k
 print psrr_fast_db
+
+* the curve, for the datasheet
+let rejection_db = -vdb(vref)
+wrdata psrr.txt rejection_db
 .endc
 
 .end
