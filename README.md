@@ -94,7 +94,8 @@ self-heating off.
 | Mode change, time outside 0.5 % | at most 2 / 25 us | 0 / 0 us | 0 / 0 us | every point |
 | PSRR at 100 kHz, fast mode (stretch) | at least 30 dB | 33.9 dB | 34.9 dB | slow_cold |
 | Line regulation (reported) | none | -4.55 to 1.23 mV/V | -4.55 to 1.18 mV/V | |
-| Model wake-up against transistors | within 15 % | not built | not built | |
+| Model wake-up against transistors, fast mode | within 15 % | | 8.9 % (model 1.263 us, transistors 1.386 us) | fast_hot, 100 C, 1.32 V |
+| Model VREF, code 16, 27 C (project row) | 570 to 630 mV | | 595.7 to 600.9 mV | every corner |
 
 One trim run of the 90 in the schematic run gave no value (tt, 1.08 V,
 sample 1): its temperature sweep found a second DC solution, which the bench
@@ -161,9 +162,19 @@ planted layout fault that LVS must catch. In the last run the core measured
 runs on the extracted core, with the other four blocks as schematic and
 their estimated wire loads.
 
+## Model
+
+`model/hawref.va` is a Verilog-A model of the whole reference with the pins of
+the top cell, compiled by OpenVAF (`make model`). The `model` bench takes its
+parameters from block simulations of the transistor circuit at each corner and
+compares its fast-mode wake-up with the transistors' on the same testbench.
+`make model-trim` and `make model-psrr` record VREF over every trim code and
+temperature and the supply rejection over frequency through the model.
+
 ## Documents
 
-The design review of the plan and of later changes is in
+The datasheet is `doc/datasheet.md`, with its plots made by `make datasheet`
+from the last whole sign-off run. The design review of the plan and of later changes is in
 `doc/design_review.rst`, the design failures met on the way with their causes
 and fixes in `doc/failures.md`, the runs at the crossings of the
 specification's ranges in `doc/crossings.md` (`make crossings`, outside CI),
