@@ -52,13 +52,14 @@ chooses the tap, which sets both the level and the PTAT slope.
 
 ## Results
 
-The figures below come from two runs of the same commit and the same seeds.
-"Extracted" is the whole sign-off run (`bash .ci/run` on a fresh clone, which
+The figures below come from two runs with the same seeds. "Extracted" is the
+last whole sign-off run (`bash .ci/run` on a fresh clone, which
 runs `signoff run signoff/hawref.toml`), with the core as its extracted
 layout and the other four blocks as schematic with estimated wire loads. It
 ended in SIGNOFF OPEN: every failing row is on the pending list.
 "Schematic" is `signoff sim signoff/hawref.toml` over the same benches with
-`--schematic`, every block as schematic. Both simulate the corners tt,
+`--schematic`, every block as schematic, run on an earlier commit whose
+circuits differ from these only in their comments. Both simulate the corners tt,
 slow_cold and fast_hot over the points each row names, with ten fixed-seed
 mismatch samples where a row asks for them. The worst value is given, and
 for the extracted run the place where it occurs. The extracted core carries
@@ -135,9 +136,9 @@ The project needs `signoff`, the sign-off tool of this workplace, on the path
 limits, with ten fixed-seed mismatch samples where a row asks for them, and
 holds each figure to the specification. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. The last CI run took 24 minutes from a fresh clone on 8 cores shared
-with other simulations, of which the specification's rows took 1349 s and the
-planted fault 53 s. It ended in SIGNOFF OPEN for hawref and SIGNOFF PASS for
+list. The last CI run took 26 minutes from a fresh clone on 8 cores shared
+with other simulations, of which the specification's rows took 1393 s and the
+two planted circuit faults 86 s. It ended in SIGNOFF OPEN for hawref and SIGNOFF PASS for
 hawref_core.
 
 ## Layout

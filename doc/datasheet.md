@@ -39,7 +39,8 @@ of the committed design (`signoff run signoff/hawref.toml` inside `.ci/run`
 on a fresh clone) with the core as its extracted layout and the other four
 blocks as schematic with estimated wire loads. "Schematic" is the same
 benches with every block as schematic (`signoff sim signoff/hawref.toml ...
---schematic`, the same corners, points and seeds). The two model rows give
+--schematic`, the same corners, points and seeds), run on an earlier commit
+whose circuits differ from these only in their comments. The two model rows give
 figures of the Verilog-A model, with its parameters taken from block
 simulations of the extracted core at the same corner. The corners are tt, slow_cold (ss, -20 C end) and fast_hot
 (ff, 100 C end), each over -20, 27 and 100 C and 1.08, 1.2 and 1.32 V where the
