@@ -273,3 +273,31 @@ The bench also prints the same currents in amperes as idd_fast and idd_lp.
 | ff_passive_slow | -20 | 1.32 | 26.34, meets (record) | 19.672, meets (record) |
 | ff_passive_slow | 100 | 1.08 | 27.24, meets (record) | 21.388, meets (record) |
 | ff_passive_slow | 100 | 1.32 | 27.394, meets (record) | 21.605, meets (record) |
+
+## Attempt on the start-up stop
+
+The stop of the start-up sink compares an nmos threshold with the replica
+current over an rhigh and rppd divider, and that ratio moves with the MOS
+corner and the passives apart, which is what the two crossings pull in
+opposite directions. One change was tried on a copy of the start-up cell
+(scratch runs of the crossings configuration and of `signoff/hawref.toml`,
+core extracted): the replica twice as wide (W 8 um), the divider at rhigh
+32.5 um and rppd 125 um, the nmos comparator XMC replaced by one npn13G2
+whose VBE follows the core's bipolars, and a minimum nmos that holds P at
+VSS once WAKEB is high.
+
+| Bench | Corner and point | As committed | With the change |
+|---|---|---|---|
+| wake_fast, peak over final | ss_passive_fast, -20 C, 1.32 V | 71.0 mV | 21.8 mV |
+| wake_lp, peak over final | ss_passive_fast, -20 C, 1.32 V | 70.4 mV | 22.7 mV |
+| startup_1us, peak over final | ss_passive_fast, -20 C, 1.32 V | 59 mV | 12.5 mV (fast), 13.7 mV (low power) |
+| wake_fast | ff_passive_slow, 100 C, 1.08 V | 2.015 us | 1.940 us |
+| wake_fast | slow_cold, 100 C, 1.08 V | 1.846 us | 1.977 us |
+| wake_lp | slow_cold, 100 C, 1.08 V | 1.809 us | 1.940 us |
+| startup_1us mismatch, ten samples | slow_cold, -20 C, 1.08 V | 0.075 % | 0.146 % |
+
+The change meets both crossings and every wake-up and start-up row at the
+three sign-off corners, but it leaves the fast-mode wake-up 23 ns inside its
+2 us limit at slow_cold, 100 C, 1.08 V, where the committed design keeps
+154 ns. It was not built, and it was not run through the whole sign-off, so
+the two crossings stay listed in `signoff/pending`.
