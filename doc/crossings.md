@@ -296,8 +296,9 @@ VSS once WAKEB is high.
 | wake_lp | slow_cold, 100 C, 1.08 V | 1.809 us | 1.940 us |
 | startup_1us mismatch, ten samples | slow_cold, -20 C, 1.08 V | 0.075 % | 0.146 % |
 
-The change meets both crossings and every wake-up and start-up row at the
-three sign-off corners, but it leaves the fast-mode wake-up 23 ns inside its
+The change meets both crossings and, at the three sign-off corners, every
+wake-up and start-up row that the committed design meets (the 1 ms ramp
+peaks miss as before), but it leaves the fast-mode wake-up 23 ns inside its
 2 us limit at slow_cold, 100 C, 1.08 V, where the committed design keeps
 154 ns. It was not built, and it was not run through the whole sign-off, so
 the two crossings stay listed in `signoff/pending`.
