@@ -15,7 +15,11 @@ row D4. Rows W1 to W8 come from the review of the first circuit as built, and
 their runs have the core as its extracted layout unless a row says otherwise.
 The start-up, amplifier and bias changes that followed were reviewed once
 more against the requirements and the changed plan alone, and the findings
-of that review are listed as V rows.
+of that review are listed as V rows. The third change to the start-up's stop
+that the crossings asked for (an npn stop with a mirrored sink, in the
+crossings record) was reviewed in the same way, with the block netlists and
+a description of its operation. That change was not built, and the findings
+of its review are listed as S rows.
 
 Findings
 --------
@@ -372,3 +376,45 @@ Findings
        so its 21.5 uA may still hold part of the fast bias, against 25 uA.
        The trim bench takes its levels from operating points.
      - supply at tt (last CI run).
+   * - S1
+     - (review of the stop change) A re-enable 20 to 60 ns after EN falls
+       wakes in 2.1 to 3.8 us at slow_cold and at ff MOS with wcs passives,
+       1.08 V, because VA keeps its charge on the amplifier's input
+       capacitor and the detector releases at once. The committed start-up
+       has the same fault (2.57 us after 60 ns off, slow_cold, 100 C,
+       1.08 V).
+     - serious
+     - Not fixed yet. An nmos from VA to VSS, driven by an inverter on EN,
+       met the re-enable rows in scratch runs at every size tried, but each
+       size left operating points of the sign-off unsolved on the extracted
+       core (design failures, wake-up after a short power-down). Two project
+       rows hold the re-enable, and wake_fast_reenable is pending.
+     - wake_fast_reenable (up to 3.31 us, pending) and
+       wake_fast_reenable_peak (at most 18.6 mV), 20, 60 and 150 ns off,
+       every corner.
+   * - S2
+     - (review of the stop change) VREF peaks 17.7 mV above final at ss MOS
+       with bcs passives, -20 C, 1.32 V on the schematic core, and 26 mV on
+       a re-enable after 60 ns, against the 13.4 mV that the change claimed.
+     - margin
+     - Not built, so no change. The crossings record lists it.
+     - none, the change is not in the design.
+   * - S3
+     - (review of the stop change) After start the two detector npn devices
+       saturate and draw 1.4 nA from VA at 27 C and 2.75 nA at 100 C (ff,
+       bcs, 1.32 V), which moves VREF by -0.34 and -0.65 mV. After trim the
+       remaining -0.31 mV adds about 4 ppm/C to the box tempco, a term the
+       budget does not list. The committed start-up has the same detector.
+     - margin
+     - Not changed yet. Cutting the detector's collector current after the
+       release, or an equal dummy load on VB, is the fix. The term belongs
+       to the tempco rows that stay pending.
+     - tempco_fast and tempco_lp (pending).
+   * - S4
+     - (review of the stop change) Under the 1 ms ramp at slow_cold, -20 C
+       the amplifier holds VG near VSS from 0.72 to 0.86 V of supply, and
+       VREF follows the supply to 837 mV.
+     - margin
+     - Known. It is the cause of the 1 ms ramp peak rows, which stay
+       pending after three recorded attempts.
+     - startup_fast_1ms_peak and startup_lp_1ms_peak (pending).

@@ -81,6 +81,8 @@ self-heating off.
 | Fast-mode wake-up into 5 pF, to 0.5 % | at most 2 us | 1.75 us | 1.85 us | slow_cold, 100 C, 1.08 V |
 | Low-power wake-up | at most 25 us | 1.72 us | 1.81 us | slow_cold, 100 C, 1.08 V |
 | Wake-up peak above final, fast / low-power | at most 30 mV | 9.9 / 10.1 mV | 5.7 / 6.1 mV | slow_cold, -20 C, 1.32 V |
+| Fast-mode wake-up 20, 60 or 150 ns after EN falls (project row) | at most 2 us | not run | 3.31 us, missed | slow_cold, 100 C, 1.32 V, 60 ns off |
+| Peak above final of that wake-up (project row) | at most 30 mV | not run | 18.6 mV | slow_cold, -20 C, 1.32 V, 60 ns off |
 | Supply current, fast mode | at most 50 uA | 27.9 uA | 27.9 uA | tt, 1.2 V, 27 C |
 | Supply current, low-power mode | at most 25 uA | 21.4 uA | 21.4 uA | tt, 1.2 V, 27 C |
 | Power-down current | at most 100 nA | 30.5 nA | 30.0 nA | fast_hot, 1.32 V, 100 C |

@@ -274,31 +274,56 @@ The bench also prints the same currents in amperes as idd_fast and idd_lp.
 | ff_passive_slow | 100 | 1.08 | 27.24, meets (record) | 21.388, meets (record) |
 | ff_passive_slow | 100 | 1.32 | 27.394, meets (record) | 21.605, meets (record) |
 
-## Attempt on the start-up stop
+## Attempts on the start-up stop
 
 The stop of the start-up sink compares an nmos threshold with the replica
-current over an rhigh and rppd divider, and that ratio moves with the MOS
-corner and the passives apart, which is what the two crossings pull in
-opposite directions. One change was tried on a copy of the start-up cell
-(scratch runs of the crossings configuration and of `signoff/hawref.toml`,
-core extracted): the replica twice as wide (W 8 um), the divider at rhigh
-32.5 um and rppd 125 um, the nmos comparator XMC replaced by one npn13G2
-whose VBE follows the core's bipolars, and a minimum nmos that holds P at
-VSS once WAKEB is high.
+current over an rhigh and rppd divider. The threshold follows the MOS corner
+while the core current follows the resistors and bipolars, so the two
+crossings move the stop apart in opposite directions: it comes at 1.22 of the
+final core current at ss_passive_fast (-20 C, 1.32 V) and at 0.60 at
+ff_passive_slow (100 C, 1.08 V). Three changes were recorded, each on a copy
+of the start-up cell, with the core extracted.
 
-| Bench | Corner and point | As committed | With the change |
-|---|---|---|---|
-| wake_fast, peak over final | ss_passive_fast, -20 C, 1.32 V | 71.0 mV | 21.8 mV |
-| wake_lp, peak over final | ss_passive_fast, -20 C, 1.32 V | 70.4 mV | 22.7 mV |
-| startup_1us, peak over final | ss_passive_fast, -20 C, 1.32 V | 59 mV | 12.5 mV (fast), 13.7 mV (low power) |
-| wake_fast | ff_passive_slow, 100 C, 1.08 V | 2.015 us | 1.940 us |
-| wake_fast | slow_cold, 100 C, 1.08 V | 1.846 us | 1.977 us |
-| wake_lp | slow_cold, 100 C, 1.08 V | 1.809 us | 1.940 us |
-| startup_1us mismatch, ten samples | slow_cold, -20 C, 1.08 V | 0.075 % | 0.146 % |
+Attempts 1 and 2 and the smaller trials were run in the fast-mode wake-up
+deck of the sign-off (`wake_fast`) with only the start-up cell replaced, and
+the wake-up time was taken as the bench takes it, the last time outside 0.5 %
+of the enabled operating point. The stop is the core current, as a fraction
+of its final value, where the sink has fallen to half its peak.
 
-The change meets both crossings and, at the three sign-off corners, every
-wake-up and start-up row that the committed design meets (the 1 ms ramp
-peaks miss as before), but it leaves the fast-mode wake-up 23 ns inside its
-2 us limit at slow_cold, 100 C, 1.08 V, where the committed design keeps
-154 ns. It was not built, and it was not run through the whole sign-off, so
-the two crossings stay listed in `signoff/pending`.
+| Change | Stop, slow_cold 100 C 1.08 V | Stop, ss_passive_fast -20 C 1.32 V | Wake-up, slow_cold 100 C 1.08 V | Wake-up, ff_passive_slow 100 C 1.08 V | Peak, ss_passive_fast -20 C 1.32 V |
+|---|---|---|---|---|---|
+| as committed | 0.81 | 1.22 | 1.846 us | 2.017 us | 69.8 mV |
+| 1: npn stop, replica 8 um, divider rhigh 32.5 um and rppd 125 um | 0.81 | 1.12 | 1.975 us | 1.939 us | 21.8 mV |
+| 2: as 1, with 40 um of rppd in the npn's emitter | 0.85 | 1.19 | 1.904 us | 1.888 us | 50.2 mV |
+| 2: as 1, with 100 um of rppd in the npn's emitter | 0.91 | 1.29 | 1.832 us | 1.848 us | 95.9 mV |
+| as 1, boosts on VA and VB ended by the stop | 0.81 | 1.11 | not settled in 3.2 us | 2.098 us | 5.9 mV |
+| as 1, a weak sink kept on until the detector releases | 0.82 | 1.12 | 1.876 us | 1.872 us | 193.9 mV |
+| as 1, sink gate clamped by an npn diode, sink 5 um, divider 17 % longer | 0.81 | 1.12 | 1.803 us | 1.781 us | 23.9 mV |
+| 3: as 1, sink gate clamped by an nmos diode that the sink mirrors twenty times, divider rhigh 38 um and rppd 145 um | 0.79 | 1.07 | 1.828 us | 1.834 us | 13.4 mV |
+
+The npn follows the core's bipolars, which removes the MOS corner from the
+stop, but rhigh, which takes out the VBE's fall with temperature, spreads by
+25 % over the resistor corners against 10 % for the core's rppd. The stop
+therefore still spans about 1.38 to 1 over the corners, temperatures and
+supplies, and the emitter resistor of attempt 2 moves the whole span without
+narrowing it. Ending the boosts at the stop leaves VA behind the current, so
+the detector releases late and the amplifier sees a low VA. The npn-clamped
+sink failed its operating point at fast_hot, 100 C, 1.08 V.
+
+Attempt 3 met both crossings in the fast-mode wake-up runs at all 35 points
+of the three corners and the crossings (at most 1.834 us and 13.4 mV). A
+scratch run of the whole sign-off (`signoff run signoff/hawref.toml` on a
+copy of the project with that start-up) met every row that the committed
+design meets except one: model_wake rose to 18.4 % at slow_cold against 15 %,
+because the transistors' wake-up at slow_cold, -20 C, 1.08 V grew from 1.40
+to 1.72 us while the model, whose delay is set by the larger sink, gave
+1.40 us. The stop at slow_cold lies at 0.79 to 0.96 of the final current and
+the amplifier finishes the rest slowly, which the model's single loop time
+constant does not describe. An independent review of attempt 3 found a 17.7
+mV peak at ss_passive_fast, -20 C, 1.32 V on the schematic core and 26 mV on
+a re-enable after 60 ns, so its peak margin is smaller than the runs above
+show.
+
+None of the three attempts was built. The two crossings stay listed in
+`signoff/pending` with the committed design's figures, which are the best
+figures of a design that also meets every sign-off row.

@@ -61,6 +61,8 @@ row asks for it, with ten fixed-seed mismatch samples for the trimmed rows.
 | Fast-mode wake-up into 5 pF, to 0.5 % | at most 2 us | 1.75 us | 1.85 us | slow_cold, 100 C, 1.08 V |
 | Low-power wake-up | at most 25 us | 1.72 us | 1.81 us | slow_cold, 100 C, 1.08 V |
 | Wake-up peak above final, fast / low-power | at most 30 mV | 9.9 / 10.1 mV | 5.7 / 6.1 mV | slow_cold, -20 C, 1.32 V |
+| Fast-mode wake-up 20, 60 or 150 ns after EN falls (project row) | at most 2 us | not run | 3.31 us, missed | slow_cold, 100 C, 1.32 V, 60 ns off |
+| Peak above final of that wake-up (project row) | at most 30 mV | not run | 18.6 mV | slow_cold, -20 C, 1.32 V, 60 ns off |
 | Supply current, fast mode | at most 50 uA | 27.9 uA | 27.9 uA | tt, 1.2 V, 27 C |
 | Supply current, low-power mode | at most 25 uA | 21.4 uA | 21.4 uA | tt, 1.2 V, 27 C |
 | Power-down current | at most 100 nA | 30.5 nA | 30.0 nA | fast_hot, 1.32 V, 100 C |
@@ -191,8 +193,9 @@ their best figures and are repeated here. The crossings are recorded in
 |---|---|---|---|
 | Box tempco after trim, ten samples | 66.6 ppm/C (fast), 67.3 ppm/C (low power), one sample at 1.32 V | 60 ppm/C | random slope of about 16 uV/K sigma, mostly the amplifier's offset and the core mirror ratio (estimate from sensitivities) |
 | Peak above final under a 1 ms supply ramp | 237 mV (fast), 191 mV (low power), slow_cold, -20 C | 30 mV | reached while VDD passes 0.87 V, below the operating range, where the core mirror has no headroom and the output mirror still has |
-| Wake-up peak at ss MOS with bcs passives and bipolars | 71 mV, -20 C, 1.32 V | 30 mV | found in the crossings run outside the three corners; cause not simulated yet |
-| Fast-mode wake-up at ff MOS with wcs passives and bipolars | 2.015 us, 100 C, 1.08 V | 2 us | found in the crossings run outside the three corners |
+| Wake-up peak at ss MOS with bcs passives and bipolars | 71 mV, -20 C, 1.32 V | 30 mV | crossing outside the three corners: the start-up's stop compares an nmos threshold with a resistor current, which the crossing moves apart; three recorded attempts |
+| Fast-mode wake-up at ff MOS with wcs passives and bipolars | 2.015 us, 100 C, 1.08 V | 2 us | same crossing cause and attempts |
+| Fast-mode wake-up 20 to 150 ns after EN falls (project row) | 3.31 us, slow_cold, 100 C, 1.32 V, 60 ns off | 2 us | VA keeps its charge on the amplifier's input, so the start-up's detector releases at once; a discharge of VA met the row but left operating points of the sign-off unsolved |
 
 At the end of the 1 ms ramp VREF lies within 0.005 % of its final value at
 every corner and point.

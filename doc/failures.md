@@ -357,3 +357,52 @@ high and the start-up released, while the operating point at 27 C, solved
 just before in the same session, gave 599.0 mV. The extracted core gave values
 in all 90 runs of the same seeds. The cause is open; the bench reports such a
 run as an error and never as a figure.
+
+## Wake-up after a short power-down
+
+A wake-up that comes 20 to 150 ns after EN falls takes up to 3.31 us against
+2 us, and 18 of the 54 points miss (wake_reenable bench at the three corners,
+-20, 27 and 100 C, 1.08 and 1.32 V, 20, 60 and 150 ns off, core extracted).
+The worst is slow_cold, 100 C, 1.32 V after 60 ns off. The 2 pF on the
+amplifier's input holds VA for microseconds after EN falls, so on the next
+rising edge the detector on VA releases within tens of nanoseconds, the sink
+hardly acts, and the core and the bias restart from about half their current
+at the amplifier's own pace. The peak of these wake-ups stays at 18.6 mV or
+less.
+
+An nmos from VA to VSS, driven by an inverter on EN, empties VA while EN is
+low. Its size trades the two re-enable rows against each other, and its
+length sets its leakage (wake_reenable at slow_cold, every point, core
+extracted, scratch copies of the start-up).
+
+| Discharge | Longest re-enable | Highest peak | VREF moved at ff MOS, wcs passives, 100 C, 1.08 V |
+|---|---|---|---|
+| 0.15 um by 1 um | 1.81 us | 29.0 mV | -1.2 mV |
+| 0.3 um by 1 um | 1.90 us | 28.2 mV | not run |
+| 0.6 um by 1 um | 1.93 us | 19.4 mV | not run |
+| three 0.15 um by 0.13 um in series | 1.91 us | 28.8 mV | not run |
+| 0.15 um by 0.13 um | 1.93 us | 20.4 mV | -0.05 mV |
+
+Every size met both re-enable rows, but none was built, because each left
+operating points of the whole sign-off unsolved, singular on the inner nodes
+of the extracted core's npn devices and resistors. With 0.15 um by 1 um the
+disabled state of wake_lp (slow_cold, 27 C, 1.08 V) and the 1 ms ramp at
+fast_hot, 27 C, 1.2 V stopped, and 0.3 um by 0.13 um stopped the disabled
+state of wake_reenable at slow_cold, 27 C, 1.08 V. A 1 TOhm shunt from every
+node to ground (the rshunt option of ngspice) solved those points but, in
+every deck, stopped one trim run (slow_cold, 27 C, 1.32 V, sample 10), and
+with 0.15 um by 0.13 um and the shunt in the five decks that start with the
+core off or ramp the supply, one trim run (tt, 1.2 V, sample 2) and the 1 ms
+ramp at fast_hot, 27 C, 1.2 V stopped. The row stays pending.
+
+## Start-up stop at the crossings
+
+At the crossings of the MOS corner against the passives and bipolars, the
+start-up's stop moves apart from the final core current, because it compares
+an nmos threshold with a resistor current. VREF overshoots by 71 mV at ss MOS
+with bcs passives and the fast-mode wake-up takes 2.015 us at ff MOS with wcs
+passives. Three changes to the stop were recorded in the crossings record
+(an npn stop, the same with an emitter resistor, and with a mirrored sink).
+Each met or nearly met the crossings but cost a sign-off row's margin or the
+model's agreement, so none was built and both crossings are listed as
+pending.
