@@ -284,8 +284,8 @@ final core current at ss_passive_fast (-20 C, 1.32 V) and at 0.60 at
 ff_passive_slow (100 C, 1.08 V). Three changes were recorded, each on a copy
 of the start-up cell, with the core extracted.
 
-Attempts 1 and 2 and the smaller trials were run in the fast-mode wake-up
-deck of the sign-off (`wake_fast`) with only the start-up cell replaced, and
+Every change in the table below was run in the fast-mode wake-up deck of the
+sign-off (`wake_fast`) with only the start-up cell replaced, and
 the wake-up time was taken as the bench takes it, the last time outside 0.5 %
 of the enabled operating point. The stop is the core current, as a fraction
 of its final value, where the sink has fallen to half its peak.

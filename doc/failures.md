@@ -373,7 +373,9 @@ less.
 An nmos from VA to VSS, driven by an inverter on EN, empties VA while EN is
 low. Its size trades the two re-enable rows against each other, and its
 length sets its leakage (wake_reenable at slow_cold, every point, core
-extracted, scratch copies of the start-up).
+extracted, scratch copies of the start-up; the first and last sizes also at
+tt and fast_hot, where they met both rows). The last two sizes ran with the
+1 TOhm shunt described below in the wake-up decks.
 
 | Discharge | Longest re-enable | Highest peak | VREF moved at ff MOS, wcs passives, 100 C, 1.08 V |
 |---|---|---|---|
@@ -383,12 +385,13 @@ extracted, scratch copies of the start-up).
 | three 0.15 um by 0.13 um in series | 1.91 us | 28.8 mV | not run |
 | 0.15 um by 0.13 um | 1.93 us | 20.4 mV | -0.05 mV |
 
-Every size met both re-enable rows, but none was built, because each left
-operating points of the whole sign-off unsolved, singular on the inner nodes
-of the extracted core's npn devices and resistors. With 0.15 um by 1 um the
-disabled state of wake_lp (slow_cold, 27 C, 1.08 V) and the 1 ms ramp at
-fast_hot, 27 C, 1.2 V stopped, and 0.3 um by 0.13 um stopped the disabled
-state of wake_reenable at slow_cold, 27 C, 1.08 V. A 1 TOhm shunt from every
+Every size met both re-enable rows at slow_cold, but none was built, because
+the two sizes run through the whole sign-off each left operating points
+unsolved, singular on the inner nodes of the extracted core's npn devices and
+resistors. With 0.15 um by 1 um the disabled state of wake_lp (slow_cold,
+27 C, 1.08 V) and the 1 ms ramp at fast_hot, 27 C, 1.2 V stopped, and 0.3 um
+by 0.13 um stopped the disabled state of wake_reenable at slow_cold, 27 C,
+1.08 V. A 1 TOhm shunt from every
 node to ground (the rshunt option of ngspice) solved those points but, in
 every deck, stopped one trim run (slow_cold, 27 C, 1.32 V, sample 10), and
 with 0.15 um by 0.13 um and the shunt in the five decks that start with the
