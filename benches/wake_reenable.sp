@@ -10,10 +10,6 @@ Ren en_src en 1k
 Vfast fast_src 0 {vdd}
 Rfast fast_src fast 1k
 
-* 1 TOhm from every node to ground, because with the core off the inner
-* nodes of its extracted devices can leave the matrix singular
-.options rshunt=1e12
-
 .include benches/code16.inc
 
 * final value, the enabled operating point with EN at its dc level
