@@ -94,6 +94,14 @@ def draw_npn_array(drawing, x0, y0, track_y):
         x, y = centre[i, j]
         drawing.place(npn, x, y)
         drawing.box("Metal1", x + 0.6, y - 1.26, x + 2.1, y + 1.25)
+
+        # the cell's own p+ ring is a substrate tie only once contacted. the middle
+        # units lie farther than 20 um from the outer ring (LU.b), so every unit
+        # gets contacts on the left of its ring, strapped to its emitter on VSS
+        for contact in (-0.36, 0.0, 0.36):
+            drawing.box("Cont", x - 2.98, y + contact - 0.08, x - 2.82, y + contact + 0.08)
+        drawing.box("Metal1", x - 3.1, y - 0.5, x - 2.7, y + 0.5)
+        drawing.box("Metal1", x - 2.7, y - 0.2, x - 0.3, y + 0.2)
         if net == "VSS":
             drawing.via("Metal1", "Metal2", x + 0.76, y)
         elif net == "VA":

@@ -149,20 +149,25 @@ The core is drawn by `layout/hawref_core.py`, a KLayout script that places the
 kit's own device cells and straight wires, and `make layout` writes
 `build/layout/hawref_core.gds`. The 36 npn13G2 units sit in a common-centroid
 8 by 8 array with Q1 at the corners of the middle 4 by 4, a ring of dummies and
-a substrate tie ring. R2A and R2B are interdigitated unit by unit with R4's
-units beside them and dummies at both ends. The 32 mirror units lie in two
-rows in one n-well, MP1 and MP2 cross-coupled in the middle and dummies at the
-ends. Every port is labelled on Metal3.
+a substrate tie ring. Each unit's own p+ ring is contacted on its left and
+strapped to its emitter, which gives the middle units a tie within 20 um. R2A
+and R2B are interdigitated unit by unit with R4's units beside them and dummies
+at both ends. The 32 mirror units lie in two rows in one n-well, MP1 and MP2
+cross-coupled in the middle and dummies at the ends. Every port is labelled on
+Metal3.
 
 ![hawref_core layout](doc/layout.png)
 
 `signoff/hawref_core.toml` signs the drawn core off on its own: DRC, LVS, the
 core alone at its balance point (`core_balance` bench, 570 to 630 mV at every
-corner), the project's own measurement of LU.b and the wide-metal spacing
-rules on the built GDS (`benches/rules.py`, rows at zero violations) and a
-planted layout fault that LVS must catch. In the last run the core measured
-20233 um2 with 1061 fF of extracted wiring. Every row of `signoff/hawref.toml`
-runs on the extracted core, with the other four blocks as schematic and
+corner), the project's own measurement on the built GDS (`benches/rules.py`,
+rows at zero) and two planted layout faults. The measurement covers LU.b,
+where p+ counts as a tie only with a contact under VSS Metal1, the wide-metal
+spacing rules, and the npn13G2 emitters against the schematic's count, length
+and width. One fault is for LVS to catch, the other a longer Q1 emitter for
+the emitter comparison. In the last run the core measured 20233 um2 with
+1064 fF of extracted wiring. Every row of `signoff/hawref.toml` runs on the
+extracted core, with the other four blocks as schematic and
 their estimated wire loads.
 
 ## Model

@@ -179,7 +179,8 @@ common centroid with a dummy ring, R2A and R2B interdigitated with R4 beside
 them, and the 32 mirror units in one n-well with MP1 and MP2 cross-coupled in
 the middle. Its own configuration (`signoff/hawref_core.toml`) runs DRC, LVS,
 the core alone at its balance point and the project's own measurement of the
-LU.b and wide-metal spacing rules.
+LU.b and wide-metal spacing rules and of the npn13G2 emitter sizes against the
+schematic.
 
 ![core layout](layout.png)
 
