@@ -52,39 +52,41 @@ XQ1b VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1c VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1d VA VA VSS VSS npn13G2 Nx=1 selft=0
 
-* Q2, 32 units for the 1:8 ratio
-XQ2a VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2b VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2c VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2d VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2e VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2f VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2g VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2h VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2i VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2j VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2k VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2l VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2m VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2n VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2o VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2p VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2q VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2r VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2s VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2t VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2u VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2v VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2w VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2x VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2y VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2z VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2aa VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2ab VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2ac VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2ad VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2ae VC VC VSS VSS npn13G2 Nx=1 selft=0
-XQ2af VC VC VSS VSS npn13G2 Nx=1 selft=0
+* Q2, 32 units of three emitters
+* 1:24 against Q1 gives 82 mV of dVBE, so every offset that is not ptat
+* is 0.65 times the share of the ptat current that it was at 1:8
+XQ2a VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2b VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2c VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2d VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2e VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2f VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2g VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2h VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2i VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2j VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2k VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2l VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2m VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2n VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2o VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2p VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2q VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2r VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2s VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2t VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2u VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2v VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2w VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2x VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2y VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2z VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2aa VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2ab VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2ac VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2ad VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2ae VC VC VSS VSS npn13G2 Nx=3 selft=0
+XQ2af VC VC VSS VSS npn13G2 Nx=3 selft=0
 
 * R2A, 24 units of 17.5 kOhm
 * R2/R1 is 7.4 at code 16, which gives zero slope at 27 C with the kit's

@@ -4,13 +4,15 @@
 import argparse
 import pathlib
 
-# resistance from each tap down to VC, in ohm, for equal 3.0 mV steps at
-# typical (code 16 at 600 mV), solved on the core with an ideal amplifier
+# resistance from each tap down to VC, in ohm, for equal 2.4 mV steps at
+# typical (code 16 at 600 mV). solved from operating points of the whole
+# reference at tt, 1.2 V, 27 C: a fit of VREF = a + b / R1 over the 32 codes,
+# then two corrections of each tap by the fitted slope
 TAP_OHMS = [
-    66619, 65872, 65129, 64401, 63690, 62992, 62310, 61642,
-    60987, 60346, 59717, 59099, 58494, 57900, 57319, 56750,
-    56190, 55640, 55100, 54572, 54053, 53541, 53041, 52550,
-    52065, 51590, 51125, 50664, 50215, 49771, 49334, 48907,
+    96485, 95688, 94904, 94132, 93372, 92624, 91888, 91162,
+    90447, 89743, 89050, 88367, 87693, 87030, 86376, 85731,
+    85096, 84469, 83852, 83243, 82642, 82050, 81466, 80890,
+    80316, 79761, 79203, 78657, 78119, 77593, 77064, 76546,
 ]
 
 # rppd at w=1u, fitted on the typical card: R = 256.9 ohm/um * l + 70.2 ohm
