@@ -29,7 +29,7 @@ BLOCKS = ["hawref_core", "hawref_trim", "hawref_amp", "hawref_bias", "hawref_sta
 # and the amplifier's own nodes given, a cold-started op at 25 C no longer
 # lands on the false solution near 1 V that one sample of the tt run found
 NODESET = (".nodeset v(xdut.vg)={vdd-0.51} v(xdut.va)=0.63 v(xdut.vb)=0.64 v(xdut.tap)=0.63"
-           " v(xdut.vc)=0.57 v(vref)=0.6 v(xdut.xstart.x)=0.01 v(xdut.nbias)=0.15"
+           " v(xdut.vc)=0.55 v(vref)=0.6 v(xdut.xstart.x)=0.01 v(xdut.nbias)=0.15"
            " v(xdut.ncas)=0.4 v(xdut.xamp.fl)={vdd-0.31} v(xdut.xamp.fr)={vdd-0.31}"
            " v(xdut.xamp.nl)={vdd-0.67} v(xdut.xamp.tail)=0.43 v(xdut.xstart.wakeb)={vdd}"
            " v(xdut.wake)=0 v(xdut.xstart.y)=0 v(xdut.xstart.p)=0")
