@@ -5,7 +5,7 @@ OPENVAF ?= openvaf
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all generated layout layout-png model sizing wake test pytest signoff crossings model-trim model-psrr datasheet clean
+.PHONY: all generated layout layout-png model sizing wake test pytest signoff crossings model-trim model-psrr datasheet tempco-record tempco-budget clean
 
 all: generated layout model wake
 
@@ -50,6 +50,22 @@ signoff: generated layout model
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		echo "--- $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+# forty mismatch samples of the trim bench at two corners, outside CI
+tempco-record: generated layout model
+	$(SIGNOFF) sim signoff/hawref.toml trim --corner fast_hot --samples 40 --at vdd=1.08 --at temp=27 -j 8 --out build/record/fast_hot
+	$(SIGNOFF) sim signoff/hawref.toml trim --corner slow_cold --samples 40 --at vdd=1.32 --at temp=27 -j 8 --out build/record/slow_cold
+	$(PYTHON) benches/tempco_record.py --out build/record/tempco.md \
+		--values build/record/fast_hot/spec/values.csv build/record/slow_cold/spec/values.csv
+
+# trimmed slope per mV of each offset on the schematic, no mismatch, outside CI
+BUDGET_POINTS := tt:1.2 fast_hot:1.08 fast_hot:1.32 slow_cold:1.08 slow_cold:1.32
+
+tempco-budget: generated
+	@for point in $(BUDGET_POINTS); do \
+		$(PYTHON) benches/tempco_budget.py --pdk-root $(PDK_ROOT) --corner $${point%%:*} --vdd $${point##*:} \
+			--out build/budget -j 5 || exit 1; \
 	done
 
 # passives and bipolars at one extreme with the MOS devices at the other, outside CI
