@@ -14,9 +14,10 @@ R4_LENGTH = 21.72
 RES_WIDTH = 1.0
 PMOS_WIDTH = 4.0
 PMOS_LENGTH = 8.0
+EMITTER_PITCH = 1.85
 
 # pitches and spacing, um
-NPN_PITCH_X = 7.5
+NPN_PITCH_X = 11.2
 NPN_PITCH_Y = 8.0
 RES_PITCH = 2.0
 PMOS_PITCH_X = PMOS_LENGTH + 1.6
@@ -36,6 +37,10 @@ COLLECTOR_X = {"VDD": -2.0, "VG": -3.0, "VREF": -4.0, "VB": -5.0, "VA": -6.0, "V
 Q1_UNITS = [(2, 2), (2, 5), (5, 2), (5, 5)]
 NPN_NETS = {(i, j): "VSS" if min(i, j) == 0 or max(i, j) == 7 else ("VA" if (i, j) in Q1_UNITS else "VC")
             for i in range(8) for j in range(8)}
+
+# dummies take three emitters like Q2, so that an edge unit of Q2 sees the same
+# neighbour, emitter spacing and ring gap on every side as an inner one
+NPN_EMITTERS = {slot: 1 if slot in Q1_UNITS else 3 for slot in NPN_NETS}
 
 # pmos 2 rows of 16 between end dummies, MP1 and MP2 cross-coupled on the middle four columns
 PMOS_ROWS, PMOS_COLUMNS = 2, 18
@@ -85,15 +90,22 @@ class Drawing:
 
 
 def draw_npn_array(drawing, x0, y0, track_y):
-    npn = drawing.pcell("npn13G2")
+    npn = {emitters: drawing.pcell("npn13G2", Nx=str(emitters)) for emitters in (1, 3)}
     centre = {(i, j): (x0 + i * NPN_PITCH_X, y0 + j * NPN_PITCH_Y) for i in range(8) for j in range(8)}
 
-    # the cell has its collector bar above the emitter, its base bar below, both
-    # in Metal1, and the emitter on Metal2. collector and base join on the right
+    # the cell's origin is its first emitter, and its emitters run to the right,
+    # so a unit is centred on its slot by half its emitter row. the cell has its
+    # collector bar above the emitters, its base bar below, both in Metal1, and
+    # the emitters on Metal2. collector and base join right of the last emitter
+    last_emitter = {}
     for (i, j), net in NPN_NETS.items():
-        x, y = centre[i, j]
-        drawing.place(npn, x, y)
-        drawing.box("Metal1", x + 0.6, y - 1.26, x + 2.1, y + 1.25)
+        emitters = NPN_EMITTERS[i, j]
+        x = centre[i, j][0] - (emitters - 1) * EMITTER_PITCH / 2
+        y = centre[i, j][1]
+        last_emitter[i, j] = x + (emitters - 1) * EMITTER_PITCH
+        join = last_emitter[i, j]
+        drawing.place(npn[emitters], x, y)
+        drawing.box("Metal1", join + 0.6, y - 1.26, join + 2.1, y + 1.25)
 
         # the cell's own p+ ring is a substrate tie only once contacted. the middle
         # units lie farther than 20 um from the outer ring (LU.b), so every unit
@@ -103,19 +115,19 @@ def draw_npn_array(drawing, x0, y0, track_y):
         drawing.box("Metal1", x - 3.1, y - 0.5, x - 2.7, y + 0.5)
         drawing.box("Metal1", x - 2.7, y - 0.2, x - 0.3, y + 0.2)
         if net == "VSS":
-            drawing.via("Metal1", "Metal2", x + 0.76, y)
+            drawing.via("Metal1", "Metal2", join + 0.76, y)
         elif net == "VA":
-            drawing.box("Metal1", x + 1.5, y + 1.0, x + 2.1, y + 2.6)
-            drawing.via("Metal1", "Metal3", x + 1.8, y + 2.3)
+            drawing.box("Metal1", join + 1.5, y + 1.0, join + 2.1, y + 2.6)
+            drawing.via("Metal1", "Metal3", join + 1.8, y + 2.3)
         else:
-            drawing.box("Metal1", x + 1.5, y - 1.0, x + 2.1, y - 2.6)
-            drawing.via("Metal1", "Metal3", x + 1.8, y - 2.3)
+            drawing.box("Metal1", join + 1.5, y - 1.0, join + 2.1, y - 2.6)
+            drawing.via("Metal1", "Metal3", join + 1.8, y - 2.3)
 
     # row tracks to the collectors at the left
     for j in range(1, 7):
         y = centre[0, j][1]
         for net, offset in (("VA", 2.3), ("VC", -2.3)):
-            units = [centre[i, j][0] for i in range(8) if NPN_NETS[i, j] == net]
+            units = [last_emitter[i, j] for i in range(8) if NPN_NETS[i, j] == net]
             if units:
                 drawing.box("Metal3", COLLECTOR_X[net] - 0.3, y + offset - 0.3, max(units) + 2.1, y + offset + 0.3)
                 drawing.via("Metal3", "Metal4", COLLECTOR_X[net], y + offset)
@@ -125,7 +137,8 @@ def draw_npn_array(drawing, x0, y0, track_y):
         drawing.via("Metal3", "Metal4", COLLECTOR_X[net], track_y[net])
 
     # substrate tie ring, joined at the corners in Metal1
-    left, right = x0 - 5.13, x0 + 7 * NPN_PITCH_X + 4.35
+    half_width = 3.35 + EMITTER_PITCH
+    left, right = x0 - half_width - 1.78, x0 + 7 * NPN_PITCH_X + half_width + 1.0
     bottom, top = y0 - 5.11, y0 + 7 * NPN_PITCH_Y + 4.78
     drawing.place(drawing.pcell("ptap1", w=f"{right + 0.78 - left:.3f}u", l="0.78u"), left, bottom)
     drawing.place(drawing.pcell("ptap1", w=f"{right + 0.78 - left:.3f}u", l="0.78u"), left, top)
@@ -141,8 +154,8 @@ def draw_npn_array(drawing, x0, y0, track_y):
         for y in (bottom + 0.39, top + 0.39):
             drawing.via("Metal1", "Metal2", x, y, columns=2)
 
-    drawing.box("Metal1", x0 + 3.5, top + 0.3, x0 + 4.0, track_y["VSS"] + 0.3)
-    drawing.via("Metal1", "Metal3", x0 + 3.75, track_y["VSS"])
+    drawing.box("Metal1", x0 + NPN_PITCH_X / 2 - 0.25, top + 0.3, x0 + NPN_PITCH_X / 2 + 0.25, track_y["VSS"] + 0.3)
+    drawing.via("Metal1", "Metal3", x0 + NPN_PITCH_X / 2, track_y["VSS"])
     return right + 0.78
 
 
@@ -275,7 +288,7 @@ def main():
     args = parser.parse_args()
 
     drawing = Drawing()
-    npn_x0, npn_y0 = 6.0, 6.0
+    npn_x0, npn_y0 = 7.85, 6.0
     res_top = 3.0 + R2_LENGTH
     npn_top = npn_y0 + 7 * NPN_PITCH_Y + 5.56
     channel = max(res_top + 2.5, npn_top + 2.0)

@@ -149,12 +149,13 @@ The core is drawn by `layout/hawref_core.py`, a KLayout script that places the
 kit's own device cells and straight wires, and `make layout` writes
 `build/layout/hawref_core.gds`. The 36 npn13G2 units sit in a common-centroid
 8 by 8 array with Q1 at the corners of the middle 4 by 4, a ring of dummies and
-a substrate tie ring. Each unit's own p+ ring is contacted on its left and
-strapped to its emitter, which gives the middle units a tie within 20 um. R2A
-and R2B are interdigitated unit by unit with R4's units beside them and dummies
-at both ends. The 32 mirror units lie in two rows in one n-well, MP1 and MP2
-cross-coupled in the middle and dummies at the ends. Every port is labelled on
-Metal3.
+a substrate tie ring. The Q2 units and the dummies have three emitters each,
+and the one-emitter Q1 units sit centred in slots of the same pitch. Each
+unit's own p+ ring is contacted on its left and strapped to its emitter, which
+gives the middle units a tie within 20 um. R2A and R2B are interdigitated unit
+by unit with R4's units beside them and dummies at both ends. The 32 mirror
+units lie in two rows in one n-well, MP1 and MP2 cross-coupled in the middle and
+dummies at the ends. Every port is labelled on Metal3.
 
 ![hawref_core layout](doc/layout.png)
 
@@ -165,8 +166,8 @@ rows at zero) and two planted layout faults. The measurement covers LU.b,
 where p+ counts as a tie only with a contact under VSS Metal1, the wide-metal
 spacing rules, and the npn13G2 emitters against the schematic's count, length
 and width. One fault is for LVS to catch, the other a longer Q1 emitter for
-the emitter comparison. In the last run the core measured 20233 um2 with
-1064 fF of extracted wiring. Every row of `signoff/hawref.toml` runs on the
+the emitter comparison. In the last run the core measured 23359 um2 with
+1113 fF of extracted wiring. Every row of `signoff/hawref.toml` runs on the
 extracted core, with the other four blocks as schematic and
 their estimated wire loads.
 
