@@ -19,7 +19,11 @@ of that review are listed as V rows. The third change to the start-up's stop
 that the crossings asked for (an npn stop with a mirrored sink, in the
 crossings record) was reviewed in the same way, with the block netlists and
 a description of its operation. That change was not built, and the findings
-of its review are listed as S rows.
+of its review are listed as S rows. The trimmed-slope budget below and the
+rows K1 and L1 to L4 come from the review of the design as built after those
+changes. The 1:24 core that K1 led to was reviewed against the requirements,
+the changed plan and the start-up's present operation, and the findings of
+that review are listed as M rows.
 
 Findings
 --------
@@ -315,7 +319,7 @@ Findings
      - A script compared every touched file with its committed version after
        stripping comments: no other line changed. op and wake_fast at tt,
        27 C, 1.2 V printed the same figures before and after.
-   * - L1
+   * - L0
      - (layout) The core drawn by ``layout/hawref_core.py``: npn array 8 x 8
        with Q1 at the corners of the middle 4 x 4 and a dummy ring, R2A and
        R2B interdigitated with R4 beside them, the 32 mirror units in two
@@ -418,3 +422,121 @@ Findings
      - Known. It is the cause of the 1 ms ramp peak rows, which stay
        pending after three recorded attempts.
      - startup_fast_1ms_peak and startup_lp_1ms_peak (pending).
+   * - K1
+     - (review of the design as built) The tempco rows miss in one sample of
+       ten (66.6 ppm/C fast, 67.3 ppm/C low power, sample 7 at 1.32 V, core
+       extracted), and forty samples at fast_hot, 1.08 V gave mean plus
+       three sigma 73.4 ppm/C. One trim at 27 C removes PTAT errors only.
+       Every other error is trimmed out by moving the PTAT current and comes
+       back as slope: -18.3 uV/K per mV of amplifier offset and -49.7 uV/K
+       per mV on MP2's gates at 1:8.
+     - serious
+     - Q2 as 32 units of three emitters, 1:24 against Q1, with R1 1.53 times
+       longer and the ladder solved again for 2.4 mV steps. The loop gain
+       that the longer R1 adds is taken back by source degeneration in the
+       amplifier's input pair. The specification describes a 1:8 pair, so
+       the 1:24 ratio is a deviation from its description (no limit
+       changes). The budget below does not reach the aim of
+       10 uV/K sigma: the two mirror ratios are now its largest terms, and
+       each change of the mirror that was tried cost the systematic slope or
+       the wake-up (design failures, mirror changes tried against the
+       trimmed slope).
+     - tempco_fast and tempco_lp (locked), trim bench: worst of 90 runs
+       41.9 ppm/C fast and 41.5 ppm/C low power on the schematic (64.7 and
+       66.1 ppm/C at 1:8 on the same runs). ``make tempco-record`` for forty
+       samples at two corners, ``make tempco-budget`` for the slopes.
+   * - L1
+     - (review of the layout as drawn) The joints of R2A are two-cut Via1
+       with a Metal2 strap, those of R2B a single Via1 and Via2 up to
+       Metal3: 20.2 against 47.5 Ohm a joint by an RC extraction, 0.15 %
+       over 23 joints, about 8 ppm/K once trimmed back. The
+       capacitance-only extraction of the sign-off cannot see it.
+     - margin
+     - Not fixed yet. R2A, R2B, R4 and R1's fixed part are to be drawn from
+       one rppd unit in one interdigitated array, every joint of a matched
+       chain alike, with the layout script asserting it.
+     - none yet.
+   * - L2
+     - (review of the layout as drawn) R4 and R1 share no unit or array
+       with R2. Contacts are 0.40 % of R2, 1.24 % of R4 and 2.37 % of R1 at
+       code 16, at -950 ppm/K against +170 ppm/K for the body, so R4/R1
+       drifts +12.7 ppm/K and R4/R2 -9.4 ppm/K.
+     - margin
+     - Not fixed yet, the same one-array drawing as L1 with R4's contact
+       share equal to R1's at code 16.
+     - none yet.
+   * - L3
+     - (review of the layout as drawn) The own LU.b measurement took Activ
+       and pSD outside the wells as a tie, so the uncontacted ring inside
+       each npn13G2 cell counted as one.
+     - serious
+     - A tie counts only where a contact on its p+ lies under Metal1 that the
+       metal stack joins to a VSS label. Every npn unit now has three
+       contacts on its own ring, strapped to its emitter.
+     - lu_b row of the hawref_core configuration at zero (12 violations in
+       the middle of the array before the contacts were drawn); tests of
+       the rules bench on the core with its tie contacts removed, which
+       fail the rule.
+   * - L4
+     - (review of the layout as drawn) signoff's LVS compares an npn13G2 by
+       its emitter count only: a Q1 unit drawn with le = 1.5 um passed DRC
+       and LVS, although it would change the 1:8 emitter area ratio to 1:4.8
+       unseen.
+     - serious
+     - The own rules bench pairs every drawn npn13G2 (TRANS and EmWind) with
+       the schematic's by emitter count, length and width. The tool's gap
+       stays on the pending list with a reason that starts with 'tool:'.
+     - npn_emitters row at zero; planted layout fault
+       layout_q1_emitter_length (one Q1 emitter 1.5 um long, clean in DRC
+       and LVS) must fail it.
+
+Trimmed-slope budget
+--------------------
+
+Trimmed slope per unit of each offset from ``make tempco-budget`` (schematic,
+no mismatch, temperature sweeps at code 16 and 17 and with 1 mV in series with
+the amplifier's INM input, MP2's gates or MP3's gates). Sigmas from forty
+fixed-seed mismatch operating points at tt, 1.2 V, 27 C, every block as
+schematic: the amplifier's input-referred offset read as V(tap) - V(VA) in
+closed loop, the mirror ratios from zero-volt sources in the drains. These are
+from the 1:24 core with the degenerated input pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 34 12
+
+   * - Source
+     - Sigma
+     - Trimmed slope per unit (tt 1.2 V, fast_hot 1.08 V, slow_cold 1.32 V)
+     - Slope sigma
+   * - amplifier offset, every device
+     - 0.638 mV
+     - -12.84, -12.82, -12.89 uV/K per mV (-18.3 at 1:8)
+     - 8.2 uV/K
+   * - I(MP2) / I(MP1)
+     - 0.223 %
+     - -43.1 uV/K per % (1 mV on MP2's gates moves it 1.03 %)
+     - 9.6 uV/K
+   * - I(MP3) / 6 I(MP1)
+     - 0.215 %
+     - +32.9 uV/K per %
+     - 7.1 uV/K
+   * - trim quantisation, 2.4 mV step
+     - 0.69 mV
+     - 3.3 uV/K per mV of PTAT level
+     - 2.3 uV/K
+   * - sum of squares
+     -
+     -
+     - 14.7 uV/K
+
+The systematic slope after trim, taken at the level that gives 600 mV, is
+-3.2, +3.7 and +7.9 uV/K at 1.08, 1.2 and 1.32 V at tt, -5.2 to +5.6 uV/K at
+fast_hot and -2.8 to +8.8 uV/K at slow_cold, against the aim of 5 uV/K. It
+grows by about 11 uV/K from 1.08 to 1.32 V at every corner (drain voltage of
+MP1 at VA against MP3 at VREF, design failures, supply dependence of VREF at
+cold). The start-up detector's base current from VA, the trim switches'
+leakage at ff and 100 C and the resistor contacts of L1 and L2 are not lines
+of this table yet. VG carries about 16.5 pF (12.6 pF of gates and the 3.9 pF
+capacitor), the start-up sink 13 to 43 uA and the fast-mode tail 3.5 uA, as
+before the change.

@@ -409,3 +409,46 @@ passives. Three changes to the stop were recorded in the crossings record
 Each met or nearly met the crossings but cost a sign-off row's margin or the
 model's agreement, so none was built and both crossings are listed as
 pending.
+
+## Phase margin lost to the 1:24 core
+
+Q2 was made three times larger (96 emitters against Q1's 4) to scale every
+offset that is not PTAT by ln 8 / ln 24, with R1 1.53 times longer. The loop
+gain through VG rose by about 1.33 with R1, and the fast-mode phase margin fell
+from 56.8 to 40.2 degrees at fast_hot, -20 C, 1.32 V (stability bench, every
+block as schematic, Q2 as 96 single-emitter units). A VG capacitor of 8.4 pF in
+place of 3.9 pF, with 2.75 pF on INM, gave 50.7 degrees, but the fast wake-up
+at slow_cold, 100 C, 1.08 V grew from 1.75 to 2.14 us, because after the
+start-up's release the tail current slewed the larger capacitance. The same
+capacitance with 2.75 pF on INM alone stalled the wake-up for 0.4 us after the
+release. The gain was taken back instead with 6.2 kOhm of source degeneration
+in the input pair and both capacitors as before: 53.8 degrees and 1.74 us at
+those points.
+
+## Mirror changes tried against the trimmed slope
+
+Three changes of the core mirror were run with the 1:24 core in the
+trimmed-slope budget script (`benches/tempco_budget.py`, schematic, tt, fast_hot
+and slow_cold at 1.08 and 1.32 V, no mismatch). Units 16 um long at the same
+width cut the slope per mV of MP2's gate offset from -44.7 to -32.7 uV/K and
+doubled the gate area, but the systematic slope after trim then spread from
+-6.3 to +14.6 uV/K over the supply range (-5.5 to +8.6 uV/K with 8 um units).
+Units 12 um long gave -37.3 uV/K with a spread of -0.8 to +12.5 uV/K, and a
+fast wake-up of 2.58 us at slow_cold, -20 C, 1.08 V (wake_fast bench, schematic,
+no other change). The larger gate capacitance on VG and the bias legs and
+start-up replica, whose lengths no longer match the units', were not
+separated as causes. About 60 mV of source degeneration in MP1, MP2 and MP3 halved the
+mirror's slope per mV (-21.9 uV/K), but the slope at slow_cold, 1.08 V fell
+22 uV/K below the other points as MP1 lost its headroom, and every other pmos
+on VG would need the same degeneration to keep its share. None was built. The
+units stay 4 um by 8 um.
+
+## Second DC solution with the 1:24 core
+
+With the 1:24 core as schematic, one of 90 trim runs (slow_cold, 1.08 V,
+sample 1) found a solution at 979 mV in its temperature sweep from 25 C, against
+600.2 mV at 27 C. The nodeset of every bench still put VC at 0.57 V, while it
+sits at 0.545 V at tt with the larger Q2. With VC at 0.55 V in the nodesets
+of the op, trim, stability and budget benches the run converged at all ten
+samples of that point. The second solution itself is still there, so the trim bench goes on
+reporting such a run as an error.
