@@ -9,7 +9,11 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 
 all: generated layout model wake
 
-generated: build/gen/hawref_trim.spice build/gen/sizing_report.md
+generated: build/gen/hawref_core.spice build/gen/hawref_trim.spice build/gen/sizing_report.md
+
+build/gen/hawref_core.spice: cells/core_netlist.py
+	mkdir -p build/gen
+	$(PYTHON) cells/core_netlist.py --out $@
 
 build/gen/hawref_trim.spice: cells/trim_netlist.py
 	mkdir -p build/gen

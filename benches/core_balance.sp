@@ -9,7 +9,7 @@ Vgate vg_src vdd dc -0.5
 Rgate vg_src vg 1k
 
 * core and its 5 pF load
-Xcore vdd 0 vg va vb vc vref hawref_core
+Xcore vdd 0 vg va vb vc vl vref hawref_core
 Cload vref 0 5p
 
 * trim ladder at code 16, pins through their driver resistance
@@ -23,7 +23,7 @@ Rtrim3 t3_src t3 1k
 Rtrim2 t2_src t2 1k
 Rtrim1 t1_src t1 1k
 Rtrim0 t0_src t0 1k
-Xtrim vdd 0 vb vc tap t4 t3 t2 t1 t0 hawref_trim
+Xtrim vdd 0 vb vl tap t4 t3 t2 t1 t0 hawref_trim
 
 .include cells/hawref_trim.spice
 

@@ -21,8 +21,8 @@ Rtrim1 t1_src t1 1k
 Rtrim0 t0_src t0 1k
 
 * blocks of the top level with the amplifier output on amp_out, 5 pF load
-Xcore vdd 0 vg va vb vc vref hawref_core
-Xtrim vdd 0 vb vc tap t4 t3 t2 t1 t0 hawref_trim
+Xcore vdd 0 vg va vb vc vl vref hawref_core
+Xtrim vdd 0 vb vl tap t4 t3 t2 t1 t0 hawref_trim
 Xamp vdd 0 en tap va amp_out nbias ncas wake hawref_amp
 Xbias vdd 0 en fast vg nbias ncas hawref_bias
 Xstart vdd 0 en va vb vg wake hawref_startup

@@ -118,8 +118,8 @@ def deck_text(pdk_root, corner, supply, cells, code, offsets):
         level = "{vdd}" if code >> (4 - bit) & 1 else "0"
         lines.append(f"vt{4 - bit} t{4 - bit} 0 {level}")
     lines += [
-        "xcore vdd 0 vg va vb vc vref hawref_core",
-        "xtrim vdd 0 vb vc tap t4 t3 t2 t1 t0 hawref_trim",
+        "xcore vdd 0 vg va vb vc vl vref hawref_core",
+        "xtrim vdd 0 vb vl tap t4 t3 t2 t1 t0 hawref_trim",
         "vos_amp va_amp va dc {vos_amp}",
         "xamp vdd 0 en tap va_amp vg nbias ncas wake hawref_amp",
         "xbias vdd 0 en fast vg nbias ncas hawref_bias",

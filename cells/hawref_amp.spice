@@ -10,15 +10,8 @@
 
 * input pair, INP on the diode side so VG rises with INP
 * 3.5 um long and narrow, so its drains load the folding nodes less
-XMIP fl INP sp VSS sg13_lv_nmos w=48u l=3.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
-XMIM fr INM sm VSS sg13_lv_nmos w=48u l=3.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
-
-* source degeneration, 6.2 kOhm each
-* gm R near 0.33 in fast mode takes back the loop gain that the 1:24 core
-* adds through its larger R1, so VG keeps its capacitance and the tail its
-* slew rate. in low-power mode gm R is under 0.05
-XRIP sp tail VSS rppd w=2u l=48u
-XRIM sm tail VSS rppd w=2u l=48u
+XMIP fl INP tail VSS sg13_lv_nmos w=48u l=3.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
+XMIM fr INM tail VSS sg13_lv_nmos w=48u l=3.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 
 * tail, 17 nbias fingers for 3.5 uA
 XMTC tail NCAS tailc VSS sg13_lv_nmos w=82u l=2u ng=8 as=18.66p ad=15.58p ps=106.1u pd=85.04u

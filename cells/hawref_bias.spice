@@ -5,25 +5,25 @@
 * nbias leg, eight units
 * each unit runs at the core unit's current density (0.5/8 against 4/8), so
 * the bias follows the core current. FAST switches in seven of the eight
-XMLNA NBIAS VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLNB nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLNC nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLND nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLNE nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLNF nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLNG nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLNH nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNA NBIAS VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNB nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNC nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLND nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNE nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNF nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNG nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLNH nbiasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSN NBIAS FASTB nbiasf VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ncas leg, as the nbias leg
-XMLCA NCAS VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLCB ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLCC ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLCD ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLCE ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLCF ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLCG ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLCH ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCA NCAS VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCB ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCC ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCD ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCE ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCF ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCG ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLCH ncasf VG VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSC NCAS FASTB ncasf VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * nbias diode, three amplifier fingers
@@ -58,19 +58,19 @@ XCF FASTB VSS cap_cmim w=26u l=26u
 * fast until shortly before the legs start to turn off
 
 * replica leg, about one unit, short so that little gate charge reaches VG
-XMLR rep VG VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMLR rep VG VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * replica switch, W/L 0.019 against 4 for the switches' seven units
 XMSR rep FASTB FASTB VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * replica current to VSS in fast mode, so the replica leg stays on
 XNSR rep FAST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * weak leg, 4 to 10 nA, which carries FASTB through the turn-off to VDD
-XMLW FASTB VG VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMLW FASTB VG VDD VDD sg13_lv_pmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * fall
 * a sink 6 to 11 nA above the weak leg sets a constant slope
 
 * reference leg, 20 to 50 nA
-XMLD nd VG VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMLD nd VG VDD VDD sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * reference diode
 XNDD nd nd VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * sink, a quarter of the diode by W/L, 10 to 21 nA

@@ -8,7 +8,7 @@
 * pull-up, so the release comes at a set fraction of Q1's current
 * MR0 20 um, still strong enough for a 1 us supply ramp at ss and 100 C
 XMR0 X VA VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMR1 X VG VDD VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMR1 X VG VDD VDD sg13_lv_pmos w=0.3u l=7.5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * detector on VA, two units
 * two units halve the release fraction, which keeps the release clear of the
@@ -35,7 +35,7 @@ XMAN WAKE WAKEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps
 
 * replica of the core current
 * four mirror units at quarter length, so its channel charge does not drag P
-XMPR PR VG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPR PR VG VDD VDD sg13_lv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPRS P WAKEB PR VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * stop divider, rhigh over rppd
@@ -62,8 +62,8 @@ XMYN Y WAKEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 * the sink acts while X and Y are high, and XMS2 sets its current from Y.
 * XMS and XMSE are at minimum length, whose threshold is highest, to cut the
 * leakage from VG after start and while disabled
-XMS VG X sinkx VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMS2 sinkx Y sink VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS VG X sinkx VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMS2 sinkx Y sink VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMSE sink EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * branch boosts while the start-up acts
@@ -73,9 +73,9 @@ XMSE sink EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * switches conduct on VB and at ss and 100 C the tap lagged VA
 * VA twice its branch current, VB about half of one
 * switches 2 um long against leakage into the core at ff and 100 C
-XMBA ba VG VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMBA ba VG VDD VDD sg13_lv_pmos w=8u l=3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMBS VA WAKEB ba VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBB bb VG VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBB bb VG VDD VDD sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBBS VB WAKEB bb VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire loads
