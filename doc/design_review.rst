@@ -495,11 +495,13 @@ Trimmed-slope budget
 
 Trimmed slope per unit of each offset from ``make tempco-budget`` (schematic,
 no mismatch, temperature sweeps at code 16 and 17 and with 1 mV in series with
-the amplifier's INM input, MP2's gates or MP3's gates). Sigmas from forty
+the amplifier's INM input, MP2's gates or MP3's gates). Sigmas from one hundred
 fixed-seed mismatch operating points at tt, 1.2 V, 27 C, every block as
 schematic: the amplifier's input-referred offset read as V(tap) - V(VA) in
-closed loop, the mirror ratios from zero-volt sources in the drains. These are
-from the 1:24 core with the degenerated input pair.
+closed loop, the mirror ratios from zero-volt sources in the drains. A 1 mV
+offset on MP2's gates moves its ratio by 0.98 %. These are from the core as
+built: 1:24, mirror units of 4 by 12 um, the amplifier's input pair 3.5 um
+long without degeneration, and one resistor array.
 
 .. list-table::
    :header-rows: 1
@@ -510,33 +512,62 @@ from the 1:24 core with the degenerated input pair.
      - Trimmed slope per unit (tt 1.2 V, fast_hot 1.08 V, slow_cold 1.32 V)
      - Slope sigma
    * - amplifier offset, every device
-     - 0.638 mV
-     - -12.84, -12.82, -12.89 uV/K per mV (-18.3 at 1:8)
-     - 8.2 uV/K
+     - 0.569 mV
+     - -12.82, -12.77, -12.87 uV/K per mV (-18.3 at 1:8)
+     - 7.3 uV/K
    * - I(MP2) / I(MP1)
-     - 0.223 %
-     - -43.1 uV/K per % (1 mV on MP2's gates moves it 1.03 %)
-     - 9.6 uV/K
+     - 0.220 %
+     - -37.9 uV/K per % (-37.1, -35.1, -39.2 uV/K per mV of gate offset)
+     - 8.3 uV/K
    * - I(MP3) / 6 I(MP1)
-     - 0.215 %
-     - +32.9 uV/K per %
-     - 7.1 uV/K
-   * - trim quantisation, 2.4 mV step
-     - 0.69 mV
-     - 3.3 uV/K per mV of PTAT level
-     - 2.3 uV/K
+     - 0.164 %
+     - +27.2 uV/K per % (+26.6, +25.1, +28.1 uV/K per mV)
+     - 4.5 uV/K
+   * - trim quantisation, 2.0 mV step
+     - 0.58 mV
+     - 3.34 uV/K per mV of PTAT level (6.7 uV/K a code)
+     - 1.9 uV/K
+   * - R1's contact share over codes 11 to 22
+     - 2.5 to 2.8 %
+     - 1120 ppm/K a % against R4 (-950 against +170 ppm/K), on about 220 mV of PTAT level
+     - 0.6 uV/K
    * - sum of squares
      -
      -
-     - 14.7 uV/K
+     - 12.1 uV/K
+
+The budget does not close to the 10 uV/K aimed at. A longer input pair, which
+would take the amplifier's term to about 5 uV/K, cost the phase margin (design
+failures, amplifier input pair against the trimmed slope), and a larger mirror
+unit costs the wake-up through VG's capacitance.
 
 The systematic slope after trim, taken at the level that gives 600 mV, is
--3.2, +3.7 and +7.9 uV/K at 1.08, 1.2 and 1.32 V at tt, -5.2 to +5.6 uV/K at
-fast_hot and -2.8 to +8.8 uV/K at slow_cold, against the aim of 5 uV/K. It
-grows by about 11 uV/K from 1.08 to 1.32 V at every corner (drain voltage of
-MP1 at VA against MP3 at VREF, design failures, supply dependence of VREF at
-cold). The start-up detector's base current from VA, the trim switches'
-leakage at ff and 100 C and the resistor contacts of L1 and L2 are not lines
-of this table yet. VG carries about 16.5 pF (12.6 pF of gates and the 3.9 pF
-capacitor), the start-up sink 13 to 43 uA and the fast-mode tail 3.5 uA, as
-before the change.
+-0.3 and +9.3 uV/K at slow_cold, 1.08 and 1.32 V, +1.1 and +10.2 uV/K at
+fast_hot, and +6.9 uV/K at tt, 1.2 V, against the aim of 5 uV/K. The 9:95
+ratio of R4 to R2 centres it. It grows by about 9.5 uV/K from 1.08 to 1.32 V at
+every corner, from the drain voltage of MP1 at VA against MP3 at VREF (design
+failures, supply dependence of VREF at cold), and no ratio of whole units
+removes that spread. The schematic runs that give these figures carry the
+start-up detector's base current from VA, 1.9 to 7.1 nA (0.08 to 0.28 % of
+branch A) from -20 to 100 C at tt and ff, and the leakage of the boost
+switches into VA and VB, at most 0.2 nA at ff and 100 C. Both are in the
+systematic slope above, and the detector's part changes by under 0.5 nA
+between 1.08 and 1.32 V.
+
+Every joint of the array is a contact pair of one rppd unit, so R2A, R2B and
+R4 carry 1.60 % of contact resistance each. R1 carries 2.65 % at code 16,
+because the ladder's 15 segments below the tap and its foot each add a
+contact pair. Equal shares for R4 and R1 at code 16 would need R4 to carry
+ladder-like segments, and R4 would then part from R2 by the same amount. The
+difference is constant over the samples and is centred with the rest of the
+systematic slope. Its change over the codes in use is the line above.
+
+VG carries 32 mirror units of 48 um2, the 16 bias legs and the start-up's
+replica and pull-up, about 19 pF of gates (the 12.6 pF of the 8 um units
+scaled by their length, not measured), with the 3.9 pF capacitor. The
+start-up sink on VG has twice its former width. The fast-mode tail stays at
+3.5 uA and the supply currents are unchanged. On the schematic the fast-mode
+wake-up is 1.80 us at slow_cold, 100 C, 1.08 V and 1.40 us at slow_cold,
+-20 C, and the fast-mode phase margin 53.4 degrees at fast_hot, -20 C, 1.32 V.
+Q2 stays 32 instances of three emitters. As 96 one-emitter instances every
+run of the extracted core took about 1.8 times as long.

@@ -452,3 +452,33 @@ sits at 0.545 V at tt with the larger Q2. With VC at 0.55 V in the nodesets
 of the op, trim, stability and budget benches the run converged at all ten
 samples of that point. The second solution itself is still there, so the trim bench goes on
 reporting such a run as an error.
+
+## Amplifier input pair against the trimmed slope
+
+The amplifier's offset is the second term of the trimmed-slope budget (0.60 mV
+sigma over forty mismatch operating points at tt, -12.8 uV/K per mV), and the
+input pair carries most of it. With the pair 7 um long instead of 3.5 um the
+offset sigma fell to 0.53 mV on the same forty seeds, but the fast-mode phase
+margin at fast_hot, -20 C, 1.32 V fell from 53.4 to 42.2 degrees (stability
+bench, schematic). The tap that drives INP sits behind about 70 kOhm of
+ladder and branch impedance, so the larger gate area moves the input pole
+toward the 0.8 MHz crossover. A 5 um pair gave 48.7 degrees, and the 7 um
+pair with the compensation capacitor raised from 51 to 60 um square gave
+44.9 degrees. The source degeneration that the 1:24 core first used to take
+back its loop gain raised the offset sigma to 0.64 mV through the resistors'
+own mismatch. The pair stays 3.5 um long without degeneration, and the
+budget does not close to 10 uV/K (12.4 uV/K, design review, trimmed-slope
+budget).
+
+## Centring the trimmed slope with one resistor unit
+
+With R2A, R2B and R4 drawn from one unit, the ratio R2/R4 that centres the
+trimmed slope can only move in whole units. 74 units of R2 against 7 of R4
+(the old R4 unit) moved the slope by -3.9 uV/K, while R1's extra contacts in
+the array (its fixed part of 5.65 kOhm units below a ladder of short
+segments) moved it back by about +5, and the systematic slope after trim
+spread from +2.8 to +13.3 uV/K over the corners and supplies
+(`benches/tempco_budget.py`, schematic). 95 against 9 units of 4.39 kOhm
+gives -0.3 to +10.2 uV/K. The spread itself, about 9.5 uV/K from 1.08 to
+1.32 V at every corner, is not a matter of the ratio, and a ratio that
+centres it exactly (179 against 17) would need over 400 units.
