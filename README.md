@@ -159,10 +159,27 @@ kit's own device cells and straight wires, and `make layout` writes
 a substrate tie ring. The Q2 units and the dummies have three emitters each,
 and the one-emitter Q1 units sit centred in slots of the same pitch. Each
 unit's own p+ ring is contacted on its left and strapped to its emitter, which
-gives the middle units a tie within 20 um. R2A and R2B are interdigitated unit
-by unit with R4's units beside them and dummies at both ends. The 32 mirror
-units lie in two rows in one n-well, MP1 and MP2 cross-coupled in the middle and
-dummies at the ends. Every port is labelled on Metal3.
+gives the middle units a tie within 20 um. The 32 mirror units, 12 um long,
+lie in two rows of 18 in one n-well, MP1 and MP2 cross-coupled in the middle
+and dummies at the ends. Every port is labelled on Metal3.
+
+R2A, R2B, R4 and R1F, the fixed part of R1, are 215 units of the same rppd unit
+in one array of three rows by 75 columns, 150 by 69 um. The script reads the
+unit and the counts from `cells/core_netlist.py`. R2A and R2B follow each other
+in ABBA order everywhere. Each outer row holds 36 units of each around an R4
+unit in the centre column, the top row beginning with R2A and the bottom row
+with R2B, so that neither chain takes the far ends of both rows. The middle row
+holds the other 23 of each around a third R4 unit, with the remaining six R4
+units and all 16 R1F units in mirrored pairs between its ABBA groups. Each
+chain thus has its centroid on the centre unit, which the script checks. One
+dummy ends each outer row and three end the middle row, all shorted to a VSS
+spine on either side. Each chain is one series chain from its top port down
+through the rows, and every joint between two units is drawn alike, with a
+Metal1 stub from each head, two Via1 cuts at each end and a Metal2 strap in the
+channel between the rows. The script stops with an error when the joints of a
+chain differ in cuts or metals, or when the straps of R2A and R2B differ by
+more than 1 % in length. In this drawing they measure 745.0 and 746.2 um. Ports
+away from the top channel are reached by Metal4.
 
 ![hawref_core layout](doc/layout.png)
 
@@ -173,10 +190,13 @@ rows at zero) and two planted layout faults. The measurement covers LU.b,
 where p+ counts as a tie only with a contact under VSS Metal1, the wide-metal
 spacing rules, and the npn13G2 emitters against the schematic's count, length
 and width. One fault is for LVS to catch, the other a longer Q1 emitter for
-the emitter comparison. In the last run the core measured 23359 um2 with
-1113 fF of extracted wiring. Every row of `signoff/hawref.toml` runs on the
-extracted core, with the other four blocks as schematic and
-their estimated wire loads.
+the emitter comparison. The run of `signoff run signoff/hawref_core.toml` on
+this drawing ended in SIGNOFF PASS and measured the core at 26826 um2 with
+1552 fF of extracted wiring. Of that, 645 fF lies between ports and 635 fF on
+the 225 rppd body nodes, one for each unit with the dummies. The 211 joints
+between units carry the other 271 fF. Every row of `signoff/hawref.toml` runs
+on the extracted core, with the other four blocks as schematic and their
+estimated wire loads.
 
 ## Model
 
