@@ -482,3 +482,16 @@ spread from +2.8 to +13.3 uV/K over the corners and supplies
 gives -0.3 to +10.2 uV/K. The spread itself, about 9.5 uV/K from 1.08 to
 1.32 V at every corner, is not a matter of the ratio, and a ratio that
 centres it exactly (179 against 17) would need over 400 units.
+
+## Slow operating points of the extracted resistor array
+
+With 215 resistor units in the core, one trim run on the extracted core took
+330 s against 15 s on the schematic, and one wake_fast point 241 s. The
+extraction puts the body of each rppd unit on a node of its own, joined to
+ground only by 1e15 Ohm and to the rest by femtofarads, and every operating
+point went through dynamic gmin stepping. The same operating point took 60 s
+as extracted, 4.3 s with the capacitors dropped and 4.9 s with 10 TOhm from
+every node to ground (the rshunt option of ngspice), which moved VREF by 5 uV
+(1 TOhm moved it by 54 uV). The sign-off configurations now set rshunt=1e13.
+The trim run then took 34 s and the wake_fast point 28 s, with the same
+figures to within 0.03 ppm/C and 0.1 ns.
