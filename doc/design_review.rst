@@ -565,9 +565,14 @@ systematic slope. Its change over the codes in use is the line above.
 VG carries 32 mirror units of 48 um2, the 16 bias legs and the start-up's
 replica and pull-up, about 19 pF of gates (the 12.6 pF of the 8 um units
 scaled by their length, not measured), with the 3.9 pF capacitor. The
-start-up sink on VG has twice its former width. The fast-mode tail stays at
-3.5 uA and the supply currents are unchanged. On the schematic the fast-mode
-wake-up is 1.80 us at slow_cold, 100 C, 1.08 V and 1.40 us at slow_cold,
--20 C, and the fast-mode phase margin 53.4 degrees at fast_hot, -20 C, 1.32 V.
+start-up sink on VG is 0.4 um wide instead of 0.3 um, and the boost into VA
+while the start-up acts is 3.5 branch currents instead of 2. The fast-mode
+tail stays at 3.5 uA and the supply currents are unchanged. With the core
+extracted, the fast-mode wake-up at slow_cold, 100 C, 1.08 V took 1.90 us
+with the old boost and a 0.6 um sink, 1.73 us as built, and the wake-up peak
+at ss MOS with bcs passives, -20 C, 1.32 V was 75.4 mV with the 0.6 um sink
+and 59.3 mV as built (single runs of the wake_fast deck at those points). The
+fast-mode phase margin on the schematic is 53.4 degrees at fast_hot, -20 C,
+1.32 V.
 Q2 stays 32 instances of three emitters. As 96 one-emitter instances every
 run of the extracted core took about 1.8 times as long.
