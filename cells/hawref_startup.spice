@@ -58,26 +58,31 @@ XRY yt Y VSS rppd w=0.5u l=400u
 XMC Y P VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMYN Y WAKEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* sink on VG
-* 0.4 um wide for the 23 pF on VG with 12 um mirror units. wider, it drove the
-* wake-up peak at ss MOS with bcs passives over 60 mV
+* sink on VG, 13 to 43 uA over the corners
 * the sink acts while X and Y are high, and XMS2 sets its current from Y.
 * XMS and XMSE are at minimum length, whose threshold is highest, to cut the
 * leakage from VG after start and while disabled
-XMS VG X sinkx VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMS2 sinkx Y sink VSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMS VG X sinkx VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS2 sinkx Y sink VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSE sink EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* VA emptied while disabled
+* after a short power-down VA would keep its charge on the amplifier's 2 pF,
+* and the detector would release at once with the amplifier starved.
+* minimum length for the lowest leakage while enabled
+XMDP enb EN VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDN enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDA VA enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * branch boosts while the start-up acts
 * VA carries 2 pF of compensation, four times the charge per unit current of
 * VREF, so without a boost the amplifier still sees VA far under the tap when
 * the current is right. VB gets a boost as well, because the tap's tree
 * switches conduct on VB and at ss and 100 C the tap lagged VA
-* VA three and a half times its branch current, VB about half of one. the
-* larger VA boost wins back the wake-up that 12 um mirror units cost at slow
-* and hot
+* VA four times its branch current, VB about half of one. the larger VA boost
+* wins back the wake-up that 12 um mirror units cost at slow and hot
 * switches 2 um long against leakage into the core at ff and 100 C
-XMBA ba VG VDD VDD sg13_lv_pmos w=14u l=3u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMBA ba VG VDD VDD sg13_lv_pmos w=16u l=3u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMBS VA WAKEB ba VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBB bb VG VDD VDD sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBBS VB WAKEB bb VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
