@@ -388,14 +388,17 @@ Findings
        has the same fault (2.57 us after 60 ns off, slow_cold, 100 C,
        1.08 V).
      - serious
-     - Not fixed yet. An nmos from VA to VSS, driven by an inverter on EN,
-       met the re-enable rows in scratch runs at every size tried, but each
-       size left operating points of the sign-off unsolved on the extracted
-       core (design failures, wake-up after a short power-down). Two project
-       rows hold the re-enable, and wake_fast_reenable is pending.
-     - wake_fast_reenable (up to 3.31 us, pending) and
-       wake_fast_reenable_peak (at most 18.6 mV), 20, 60 and 150 ns off,
-       every corner.
+     - An nmos of 0.15 by 0.13 um from VA to VSS, driven by an inverter on
+       EN, empties VA while EN is low, so the start-up acts after any
+       power-down of 20 ns or more. The operating points that an earlier
+       trial left unsolved were on the floating resistor bodies of the
+       extraction, which the sign-off's 10 TOhm shunt now settles (design
+       failures, slow operating points of the extracted resistor array).
+       Reviewed as M-S rows.
+     - wake_fast_reenable and wake_fast_reenable_peak, 20, 60 and 150 ns
+       off, every corner, core extracted: 1.894 us and 27.0 mV at most
+       (``signoff sim signoff/hawref.toml wake_reenable``, before the
+       whole sign-off).
    * - S2
      - (review of the stop change) VREF peaks 17.7 mV above final at ss MOS
        with bcs passives, -20 C, 1.32 V on the schematic core, and 26 mV on

@@ -396,7 +396,16 @@ node to ground (the rshunt option of ngspice) solved those points but, in
 every deck, stopped one trim run (slow_cold, 27 C, 1.32 V, sample 10), and
 with 0.15 um by 0.13 um and the shunt in the five decks that start with the
 core off or ramp the supply, one trim run (tt, 1.2 V, sample 2) and the 1 ms
-ramp at fast_hot, 27 C, 1.2 V stopped. The row stays pending.
+ramp at fast_hot, 27 C, 1.2 V stopped. The row stayed pending.
+
+Those unsolved points were the floating resistor bodies of the extraction
+(slow operating points of the extracted resistor array, below). With 10 TOhm
+on every node in the sign-off configurations and the core at 1:24 with 12 um
+mirror units, the re-enable after 60 ns off had grown to 5.4 us at slow_cold,
+100 C, 1.08 V, because the larger VG capacitance slows the amplifier's own
+restart. The 0.15 um by 0.13 um discharge is now built. The wake_reenable
+bench gave 1.894 us and 27.0 mV at most over its 54 points, and the 1 ms ramp
+ran at all 27 points (core extracted).
 
 ## Start-up stop at the crossings
 
