@@ -23,7 +23,9 @@ of its review are listed as S rows. The trimmed-slope budget below and the
 rows K1 and L1 to L4 come from the review of the design as built after those
 changes. The 1:24 core that K1 led to was reviewed against the requirements,
 the changed plan and the start-up's present operation, and the findings of
-that review are listed as M rows.
+that review are listed as M rows. The start-up change that followed (VA
+emptied while disabled, a larger VA boost) was reviewed in the same way, and
+its findings are listed as M-S rows.
 
 Findings
 --------
@@ -392,7 +394,7 @@ Findings
        EN, empties VA while EN is low, so the start-up acts after any
        power-down of 20 ns or more. The operating points that an earlier
        trial left unsolved were on the floating resistor bodies of the
-       extraction, which the sign-off's 10 TOhm shunt now settles (design
+       extraction, which the sign-off's 1 TOhm shunt now settles (design
        failures, slow operating points of the extracted resistor array).
        Reviewed as M-S rows.
      - wake_fast_reenable and wake_fast_reenable_peak, 20, 60 and 150 ns
@@ -434,20 +436,17 @@ Findings
        back as slope: -18.3 uV/K per mV of amplifier offset and -49.7 uV/K
        per mV on MP2's gates at 1:8.
      - serious
-     - Q2 as 32 units of three emitters, 1:24 against Q1, with R1 1.53 times
-       longer and the ladder solved again for 2.4 mV steps. The loop gain
-       that the longer R1 adds is taken back by source degeneration in the
-       amplifier's input pair. The specification describes a 1:8 pair, so
-       the 1:24 ratio is a deviation from its description (no limit
-       changes). The budget below does not reach the aim of
-       10 uV/K sigma: the two mirror ratios are now its largest terms, and
-       each change of the mirror that was tried cost the systematic slope or
-       the wake-up (design failures, mirror changes tried against the
-       trimmed slope).
-     - tempco_fast and tempco_lp (locked), trim bench: worst of 90 runs
-       41.9 ppm/C fast and 41.5 ppm/C low power on the schematic (64.7 and
-       66.1 ppm/C at 1:8 on the same runs). ``make tempco-record`` for forty
-       samples at two corners, ``make tempco-budget`` for the slopes.
+     - Q2 as 32 units of three emitters, 1:24 against Q1, mirror units of 4
+       by 12 um, the ladder solved again for 2.0 mV steps, and the bias and
+       start-up devices on VG lengthened with the mirror unit. The
+       specification describes a 1:8 pair, so the 1:24 ratio is a deviation
+       from its description (no limit changes). The budget below comes to
+       10.4 uV/K sigma, short of the 10 uV/K aimed at, and the systematic
+       slope spreads over 10.5 uV/K with the supply (trimmed-slope budget).
+     - tempco_fast and tempco_lp (locked), trim bench, 90 runs, core
+       extracted, in the whole sign-off. ``make tempco-record`` for forty
+       samples at fast_hot, 1.08 V and slow_cold, 1.32 V (datasheet,
+       trimming), ``make tempco-budget`` for the slopes.
    * - L1
      - (review of the layout as drawn) The joints of R2A are two-cut Via1
        with a Metal2 strap, those of R2B a single Via1 and Via2 up to
@@ -455,19 +454,30 @@ Findings
        over 23 joints, about 8 ppm/K once trimmed back. The
        capacitance-only extraction of the sign-off cannot see it.
      - margin
-     - Not fixed yet. R2A, R2B, R4 and R1's fixed part are to be drawn from
-       one rppd unit in one interdigitated array, every joint of a matched
-       chain alike, with the layout script asserting it.
-     - none yet.
+     - R2A, R2B, R4 and R1's fixed part are drawn from one rppd unit
+       (1 by 16.83 um) in one array of three rows, R2A and R2B in ABBA order
+       with every chain's centroid on the centre unit and dummies at the row
+       ends. Every joint of every chain is a Metal1 stub, two Via1 cuts at
+       each end and a Metal2 strap. The layout script stops if a chain's
+       joints differ in cuts or metals or if the straps of R2A and R2B
+       differ by more than 1 % in length (745.0 against 746.2 um).
+     - ``make layout`` (the script's own checks, which stopped on a copy
+       with either kind of break); LVS of the hawref_core configuration.
+       No RC extraction of the new array was run.
    * - L2
      - (review of the layout as drawn) R4 and R1 share no unit or array
        with R2. Contacts are 0.40 % of R2, 1.24 % of R4 and 2.37 % of R1 at
        code 16, at -950 ppm/K against +170 ppm/K for the body, so R4/R1
        drifts +12.7 ppm/K and R4/R2 -9.4 ppm/K.
      - margin
-     - Not fixed yet, the same one-array drawing as L1 with R4's contact
-       share equal to R1's at code 16.
-     - none yet.
+     - R2A, R2B and R4 now carry the same contact share, 1.60 %, so R4/R2
+       no longer drifts with it. R1 carries 2.65 % at code 16, because its
+       ladder segments and foot add contact pairs, and R4's share cannot
+       equal it while R4 is built of whole units (trimmed-slope budget).
+       The remaining difference is fixed and centred with the systematic
+       slope, and its change over codes 11 to 22 is a line of the budget.
+     - ``make tempco-budget`` (schematic, systematic slope at five
+       points); tempco rows of the whole sign-off.
    * - L3
      - (review of the layout as drawn) The own LU.b measurement took Activ
        and pSD outside the wells as a tie, so the uncontacted ring inside
@@ -492,6 +502,155 @@ Findings
      - npn_emitters row at zero; planted layout fault
        layout_q1_emitter_length (one Q1 emitter 1.5 um long, clean in DRC
        and LVS) must fail it.
+   * - M1
+     - (review of the 1:24 plan) A wake-up after a short power-down misses
+       2 us, and the larger VG capacitance can only make it slower.
+     - serious
+     - VA is emptied while EN is low (S1). VB and the amplifier's 2 pF on
+       INM are not discharged separately, INM being VA.
+     - wake_reenable, 20, 60 and 150 ns off, every corner, core extracted.
+       The longer off-times of 1 and 10 us and the low-power re-enable were
+       not run.
+   * - M2
+     - (review of the 1:24 plan) With a systematic slope of +10.2 uV/K and
+       a random sigma of 12.4 uV/K the worst point has a margin of 2.1 sigma
+       to the 36 uV/K of the 60 ppm/C box.
+     - serious
+     - The forty-sample record at the two worst points gives the measured
+       spread (datasheet, trimming). The yield target of systematic plus
+       three sigma within 36 uV/K at every point is not shown by design.
+     - ``make tempco-record``; tempco rows of the whole sign-off.
+   * - M3
+     - (review of the 1:24 plan) The budget left out resistor mismatch
+       (0.44 % sigma per unit in the reviewer's run, 3.1 uV/K in all, mostly
+       R4) and counted MP1 twice by treating the two mirror ratios as
+       independent.
+     - margin
+     - The mirror is now counted per device: with the trimmed slopes of
+       -37.1 uV/K per mV on MP2 and +26.6 on MP3, MP1's is +10.5 because a
+       common shift of every mirror gate moves nothing, which gives 6.4 uV/K
+       from the kit's 2.2 mV um. The resistor term is the reviewer's figure,
+       not run here. The budget below is corrected.
+     - trimmed-slope budget (calculation); ``make tempco-record``.
+   * - M4
+     - (review of the 1:24 plan) With MP3's drain held at VA the trimmed
+       slope is flat with supply at +25 to +27 uV/K, so the 9:95 ratio
+       leaves a large positive slope that the drain mismatch of MP1 against
+       MP3 partly cancels, and that cancellation is the supply term.
+     - margin
+     - Not fixed. A cascode on MP3 whose drain follows VA with R4:R2 near
+       10:104 was suggested. It needs headroom at 1.08 V and -20 C that the
+       mirror does not have (design failures, supply dependence of VREF at
+       cold).
+     - systematic slopes of ``make tempco-budget`` at five points.
+   * - M5
+     - (review of the 1:24 plan) Leakage into VA and VB at ff and 100 C and
+       the saturated detector's base current act at the hot end only, where
+       the trim cannot remove them.
+     - margin
+     - Measured on the schematic: the detector draws 1.9 to 7.1 nA from VA
+       over -20 to 100 C and the boost switches (1 by 2 um) leak at most
+       0.2 nA. Both are in every run of the trim bench, which sweeps to
+       100 C with the start-up in place.
+     - tempco rows at fast_hot; ``make tempco-record`` at fast_hot, 1.08 V.
+   * - M6
+     - (review of the 1:24 plan) MR0 still conducts once VA is up, and its
+       pull-up grows about 4.4 times from tt to ff, 100 C, 1.32 V, against
+       1.2 times for the detector's current, so the release margin is not
+       set.
+     - margin
+     - Not changed. Every wake-up and start-up run of the sign-off releases
+       at every corner without mismatch. The release margin with mismatch
+       at fast_hot was not run.
+     - wake_fast, wake_lp, startup_1us and startup_1ms at every corner.
+   * - M7
+     - (review of the 1:24 plan) Phase margin and wake-up were given for
+       fast mode at one point each, on the schematic.
+     - margin
+     - Both modes at every corner, both temperature ends and supplies are
+       rows of the sign-off on the extracted core. The phase margin at
+       codes 0, 16 and 31 is in the stability bench.
+     - stability, wake_fast, wake_lp in the whole sign-off.
+   * - M8
+     - (review of the 1:24 plan) Under the 1 ms ramp VREF overshoots by
+       up to 237 mV below the supply range.
+     - margin
+     - Known and pending. With the present core the peaks are 201 mV
+       (fast) and 152 mV (low power) at slow_cold, -20 C.
+     - startup_fast_1ms_peak and startup_lp_1ms_peak (pending).
+   * - M9
+     - (review of the 1:24 plan) One code serves both modes, but the
+       budget covers one mode.
+     - margin
+     - The trim bench checks the low-power level and tempco with the code
+       chosen in fast mode.
+     - vref_lp and tempco_lp rows.
+   * - M10
+     - (review of the 1:24 plan) Placement symmetric about the centre
+       cancels a linear gradient only. R4 and R1's units near the centre
+       would leave R4 against R2 to a quadratic gradient.
+     - note
+     - The array has three rows with each chain's centroid on the centre
+       unit, and R4's and R1's units in mirrored pairs among the R2 groups
+       of the middle row. Second moments are not checked by the script.
+     - none.
+   * - M-S1
+     - (review of the start-up change) The discharge device leaks 0.6 nA
+       at ff and 100 C, 3.8 nA with a three-sigma threshold, out of Q1 only.
+     - margin
+     - Minimum length kept. The device is in every run with its mismatch.
+     - tempco rows at fast_hot; ``make tempco-record``.
+   * - M-S2
+     - (review of the start-up change) EN low for under 10 to 20 ns leaves
+       VA partly charged, so the fault can come back for short pulses.
+     - margin
+     - Not run below 20 ns.
+     - none yet.
+   * - M-S3, M-S5
+     - (review of the start-up change) The boost is set by its switch at
+       slow corners and grows 1.9 times at fast ones, so the wake-up peak
+       at fast corners and at the crossing grows.
+     - margin
+     - The peaks stay within 30 mV at the three corners. At ss MOS with bcs
+       passives the wake-up peak is 56.7 mV, under the 71 mV of the 1:8
+       core (pending crossings_peak).
+     - wake_fast_peak, wake_lp_peak, wake_fast_reenable_peak; crossings
+       record.
+   * - M-S4
+     - (review of the start-up change) The boost flows into Q1, which the
+       detector watches, so the start-up may release more than once.
+     - margin
+     - Not checked on X. The wake-up peaks stay within 30 mV.
+     - none yet.
+   * - M-S6, M-S7, M-S8
+     - (review of the start-up change) Re-enable runs lack mismatch,
+       low-power mode and off-times from 150 ns to 20 us, and VB keeps its
+       charge.
+     - margin
+     - The re-enable bench covers three corners, both temperature ends and
+       supplies in fast mode. The rest is not run.
+     - wake_reenable; none yet for the rest.
+   * - M-S9
+     - (review of the start-up change) Power-down current rises by about
+       1.6 nA, 7 nA at three sigma.
+     - note
+     - Within the 100 nA row.
+     - powerdown bench at fast_hot.
+   * - M-S10, M-S11
+     - (review of the start-up change) A slow or partial EN dip may cross
+       other EN thresholds but not the inverter's, and a supply dip with EN
+       high leaves VA charged.
+     - note
+     - Not run. The specification's ramps start from 0 V.
+     - none.
+   * - M-S12
+     - (review of the start-up change) The shunt from every node to ground
+       could hide a node with no DC path.
+     - note
+     - The same operating point with and without a 1 TOhm shunt differed by
+       55 uV of VREF (design failures, slow operating points of the
+       extracted resistor array).
+     - scratch runs named there.
 
 Trimmed-slope budget
 --------------------
@@ -518,14 +677,14 @@ long without degeneration, and one resistor array.
      - 0.569 mV
      - -12.82, -12.77, -12.87 uV/K per mV (-18.3 at 1:8)
      - 7.3 uV/K
-   * - I(MP2) / I(MP1)
-     - 0.220 %
-     - -37.9 uV/K per % (-37.1, -35.1, -39.2 uV/K per mV of gate offset)
-     - 8.3 uV/K
-   * - I(MP3) / 6 I(MP1)
-     - 0.164 %
-     - +27.2 uV/K per % (+26.6, +25.1, +28.1 uV/K per mV)
-     - 4.5 uV/K
+   * - mirror, per device: MP2, MP3 and MP1 units
+     - 0.159, 0.065, 0.159 mV
+     - -37.1, +26.6, +10.5 uV/K per mV (MP1's from a common shift moving nothing)
+     - 6.4 uV/K
+   * - resistors: R4, R2B, R2A (review M3, the reviewer's run, not repeated here)
+     - 0.44 % a unit
+     - -19.3, +27.5, -7.6 uV/K per %
+     - 3.1 uV/K
    * - trim quantisation, 2.0 mV step
      - 0.58 mV
      - 3.34 uV/K per mV of PTAT level (6.7 uV/K a code)
@@ -537,9 +696,13 @@ long without degeneration, and one resistor array.
    * - sum of squares
      -
      -
-     - 12.1 uV/K
+     - 10.4 uV/K
 
-The budget does not close to the 10 uV/K aimed at. A longer input pair, which
+The mirror's sigmas are the kit's 2.2 mV um over each branch's gate area.
+The one hundred operating points gave ratio sigmas of 0.220 % for I(MP2) /
+I(MP1) and 0.164 % for I(MP3) / 6 I(MP1), which agree with them, but adding
+the two ratios' slopes as independent terms would count MP1 twice (review
+M3). The budget does not close to the 10 uV/K aimed at. A longer input pair, which
 would take the amplifier's term to about 5 uV/K, cost the phase margin (design
 failures, amplifier input pair against the trimmed slope), and a larger mirror
 unit costs the wake-up through VG's capacitance.
@@ -565,9 +728,10 @@ ladder-like segments, and R4 would then part from R2 by the same amount. The
 difference is constant over the samples and is centred with the rest of the
 systematic slope. Its change over the codes in use is the line above.
 
-VG carries 32 mirror units of 48 um2, the 16 bias legs and the start-up's
-replica and pull-up, about 19 pF of gates (the 12.6 pF of the 8 um units
-scaled by their length, not measured), with the 3.9 pF capacitor. The
+VG carries 32 mirror units of 48 um2 (12.5 pF at tt in an AC run of the
+review), the 16 bias legs and the start-up's replica, pull-up and boosts
+(175 um2 of gate, about 1.4 pF in proportion), and the 3.9 pF capacitor,
+about 18 pF in all. The
 start-up sink on VG is 0.4 um wide instead of 0.3 um, and the boost into VA
 while the start-up acts is 3.5 branch currents instead of 2. The fast-mode
 tail stays at 3.5 uA and the supply currents are unchanged. With the core

@@ -476,7 +476,7 @@ pair with the compensation capacitor raised from 51 to 60 um square gave
 44.9 degrees. The source degeneration that the 1:24 core first used to take
 back its loop gain raised the offset sigma to 0.64 mV through the resistors'
 own mismatch. The pair stays 3.5 um long without degeneration, and the
-budget does not close to 10 uV/K (12.4 uV/K, design review, trimmed-slope
+budget does not close to 10 uV/K (10.4 uV/K, design review, trimmed-slope
 budget).
 
 ## Centring the trimmed slope with one resistor unit
@@ -501,6 +501,11 @@ ground only by 1e15 Ohm and to the rest by femtofarads, and every operating
 point went through dynamic gmin stepping. The same operating point took 60 s
 as extracted, 4.3 s with the capacitors dropped and 4.9 s with 10 TOhm from
 every node to ground (the rshunt option of ngspice), which moved VREF by 5 uV
-(1 TOhm moved it by 54 uV). The sign-off configurations now set rshunt=1e13.
-The trim run then took 34 s and the wake_fast point 28 s, with the same
-figures to within 0.03 ppm/C and 0.1 ns.
+(1 TOhm moved it by 54 uV). With rshunt=1e13 the trim run took 34 s and the
+wake_fast point 28 s, with the same figures to within 0.03 ppm/C and 0.1 ns.
+But 10 TOhm sits at the edge (100 TOhm was as slow as none), and one of the
+80 runs of the forty-sample record (slow_cold, 1.32 V, sample 39) stopped on
+a singular matrix at the emitter of a dummy npn in its third operating
+point. The same operating points solved with 1 TOhm, 100 TOhm and without a
+shunt. The sign-off configurations now set rshunt=1e12, which costs 55 uV of
+VREF, a fortieth of a trim step.
