@@ -79,10 +79,11 @@ XMDA VA enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 * VREF, so without a boost the amplifier still sees VA far under the tap when
 * the current is right. VB gets a boost as well, because the tap's tree
 * switches conduct on VB and at ss and 100 C the tap lagged VA
-* VA four times its branch current, VB about half of one. the larger VA boost
-* wins back the wake-up that 12 um mirror units cost at slow and hot
+* VA three times its branch current, VB about half of one. the larger VA boost
+* wins back the wake-up that 12 um mirror units cost at slow and hot, and a
+* stronger one ran ahead of the model's wake-up at tt
 * switches 2 um long against leakage into the core at ff and 100 C
-XMBA ba VG VDD VDD sg13_lv_pmos w=16u l=3u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMBA ba VG VDD VDD sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMBS VA WAKEB ba VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBB bb VG VDD VDD sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBBS VB WAKEB bb VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
