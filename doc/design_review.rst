@@ -731,15 +731,15 @@ systematic slope. Its change over the codes in use is the line above.
 VG carries 32 mirror units of 48 um2 (12.5 pF at tt in an AC run of the
 review), the 16 bias legs and the start-up's replica, pull-up and boosts
 (175 um2 of gate, about 1.4 pF in proportion), and the 3.9 pF capacitor,
-about 18 pF in all. The
-start-up sink on VG is 0.4 um wide instead of 0.3 um, and the boost into VA
-while the start-up acts is 3.5 branch currents instead of 2. The fast-mode
-tail stays at 3.5 uA and the supply currents are unchanged. With the core
-extracted, the fast-mode wake-up at slow_cold, 100 C, 1.08 V took 1.90 us
-with the old boost and a 0.6 um sink, 1.73 us as built, and the wake-up peak
-at ss MOS with bcs passives, -20 C, 1.32 V was 75.4 mV with the 0.6 um sink
-and 59.3 mV as built (single runs of the wake_fast deck at those points). The
-fast-mode phase margin on the schematic is 53.4 degrees at fast_hot, -20 C,
-1.32 V.
+about 18 pF in all. The start-up sink on VG stays 0.3 um wide, and the boost
+into VA while the start-up acts is three branch currents instead of two. The
+fast-mode tail stays at 3.5 uA and the supply currents are unchanged. With
+the core extracted, single runs of the wake_fast deck at slow_cold, 100 C,
+1.08 V gave 1.90 us with the old boost and a 0.6 um sink, 2.00 us with 2.5
+branch currents and the 0.3 um sink, and 1.90 us with three. Four branch
+currents gave 1.81 us but ran the tt wake-up 19 % ahead of the model, against
+9 % with three (model bench, tt). A 0.6 um sink raised the wake-up peak at ss
+MOS with bcs passives, -20 C, 1.32 V to 75.4 mV. The fast-mode phase margin on
+the schematic is 53.4 degrees at fast_hot, -20 C, 1.32 V.
 Q2 stays 32 instances of three emitters. As 96 one-emitter instances every
 run of the extracted core took about 1.8 times as long.

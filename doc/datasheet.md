@@ -3,7 +3,7 @@
 hawref is a trimmed 600 mV bandgap reference for IHP SG13G2. It runs from the
 1.2 V core supply, powers down between bursts and settles to 0.5 % of its
 final value within 2 us of enable into 5 pF. A current-mode (Banba) core with
-a 1:8 npn13G2 pair sets a PTAT and a CTAT current, a single-stage folded-cascode
+a 1:24 npn13G2 pair sets a PTAT and a CTAT current, a single-stage folded-cascode
 amplifier closes the loop through the mirror gate VG, and an output mirror
 drives the load resistor R4. FAST selects fast mode for burst wake-up or
 low-power mode for long idle periods and changes only the amplifier and bias
@@ -175,12 +175,13 @@ Supply current:
 ## Layout
 
 The core is drawn with the kit's own device cells: the npn13G2 array in
-common centroid with a dummy ring, R2A and R2B interdigitated with R4 beside
-them, and the 32 mirror units in one n-well with MP1 and MP2 cross-coupled in
-the middle. Its own configuration (`signoff/hawref_core.toml`) runs DRC, LVS,
-the core alone at its balance point and the project's own measurement of the
-LU.b and wide-metal spacing rules and of the npn13G2 emitter sizes against the
-schematic.
+common centroid with a dummy ring, one array of 215 rppd units for R2A, R2B,
+R4 and the fixed part of R1 in three rows with every chain's centroid on the
+centre unit, and the 32 mirror units in one n-well with MP1 and MP2
+cross-coupled in the middle. Its own configuration (`signoff/hawref_core.toml`)
+runs DRC, LVS, the core alone at its balance point and the project's own
+measurement of the LU.b and wide-metal spacing rules and of the npn13G2
+emitter sizes against the schematic.
 
 ![core layout](layout.png)
 

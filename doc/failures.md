@@ -509,3 +509,19 @@ a singular matrix at the emitter of a dummy npn in its third operating
 point. The same operating points solved with 1 TOhm, 100 TOhm and without a
 shunt. The sign-off configurations now set rshunt=1e12, which costs 55 uV of
 VREF, a fortieth of a trim step.
+
+## Start-up boost against the wake-up and the model
+
+The 12 um mirror units slowed the fast-mode wake-up at slow_cold, 100 C,
+1.08 V to 1.90 us (core extracted, the start-up sink widened to 0.6 um). A
+wider sink raised the wake-up peak at ss MOS with bcs passives, -20 C, 1.32 V
+from 71 to 75.4 mV. A boost of 3.5 branch currents into VA with a 0.4 um sink
+gave 1.73 us and 59.3 mV, but the 1 ms supply ramp then stopped with
+"timestep too small" at fast_hot, 27 C, 1.08 and 1.32 V in a core npn, while
+2, 3.5 and 4 branch currents with 0.4, 0.6 and 0.3 um sinks ran that point.
+Four branch currents with the 0.3 um sink gave 1.81 us and 56.6 mV, but the
+whole sign-off then failed model_wake at tt (model 1.460 us against 1.224 us,
+19.3 %), because the model's delay counts only the sink's charge on VG and
+not the boost on VA. Three branch currents give 1.90 us at slow_cold, 9.2 %
+at tt and 1.963 us for the re-enable after 150 ns at slow_cold, 100 C,
+1.08 V (single benches, core extracted), and were built.
