@@ -398,9 +398,8 @@ Findings
        failures, slow operating points of the extracted resistor array).
        Reviewed as M-S rows.
      - wake_fast_reenable and wake_fast_reenable_peak, 20, 60 and 150 ns
-       off, every corner, core extracted: 1.894 us and 27.0 mV at most
-       (``signoff sim signoff/hawref.toml wake_reenable``, before the
-       whole sign-off).
+       off, every corner, core extracted: 1.963 us and 27.2 mV at most
+       (last CI run).
    * - S2
      - (review of the stop change) VREF peaks 17.7 mV above final at ss MOS
        with bcs passives, -20 C, 1.32 V on the schematic core, and 26 mV on
@@ -444,7 +443,8 @@ Findings
        10.4 uV/K sigma, short of the 10 uV/K aimed at, and the systematic
        slope spreads over 10.5 uV/K with the supply (trimmed-slope budget).
      - tempco_fast and tempco_lp (locked), trim bench, 90 runs, core
-       extracted, in the whole sign-off. ``make tempco-record`` for forty
+       extracted, last CI run: 51.3 ppm/C fast and 52.0 ppm/C low power at
+       worst, both in sample 10 at 1.32 V. ``make tempco-record`` for forty
        samples at fast_hot, 1.08 V and slow_cold, 1.32 V (datasheet,
        trimming), ``make tempco-budget`` for the slopes.
    * - L1
@@ -612,7 +612,7 @@ Findings
        at fast corners and at the crossing grows.
      - margin
      - The peaks stay within 30 mV at the three corners. At ss MOS with bcs
-       passives the wake-up peak is 56.7 mV, under the 71 mV of the 1:8
+       passives the wake-up peak is 54.0 mV, under the 71 mV of the 1:8
        core (pending crossings_peak).
      - wake_fast_peak, wake_lp_peak, wake_fast_reenable_peak; crossings
        record.

@@ -59,68 +59,25 @@ with its budget in the design review (K1 and the trimmed-slope budget).
 
 ## Results
 
-The figures below come from two runs with the same seeds. "Extracted" is the
-last whole sign-off run (`bash .ci/run` on a fresh clone, which
-runs `signoff run signoff/hawref.toml`), with the core as its extracted
-layout and the other four blocks as schematic with estimated wire loads. It
-ended in SIGNOFF OPEN: every failing row is on the pending list.
-"Schematic" is `signoff sim signoff/hawref.toml` over the same benches with
-`--schematic`, every block as schematic, run on an earlier commit whose
-circuits differ from these only in their comments. Both simulate the corners tt,
-slow_cold and fast_hot over the points each row names, with ten fixed-seed
-mismatch samples where a row asks for them. The worst value is given, and
-for the extracted run the place where it occurs. The extracted core carries
-its npn13G2 units with the kit's default self-heating, the schematic with
-self-heating off.
+The datasheet (`doc/datasheet.md`) gives every row of the last whole sign-off
+run (`bash .ci/run` on a fresh clone of commit 4a87efa, which runs
+`signoff run signoff/hawref.toml`), with the core as its extracted layout
+and the other four blocks as schematic with estimated wire loads. It ended in
+SIGNOFF OPEN: every failing row is on the pending list. The extracted core
+carries its npn13G2 units with the kit's default self-heating, the schematic
+with self-heating off. The sign-off configurations put 1 TOhm from every node
+to ground (`rshunt`), which moves VREF by about 55 uV and keeps the floating
+resistor bodies of the extraction from stalling the operating points.
 
-| Row | Limit | Schematic | Extracted | Where (extracted) |
-|---|---|---|---|---|
-| VREF, code 16, typical | 594 to 606 mV | 597.7 mV | 597.7 mV | tt, 1.2 V, 27 C |
-| VREF, code 16, all corners and points | 570 to 630 mV | 594.7 to 601.0 mV | 594.6 to 601.0 mV | fast_hot, 100 C, 1.08 V (low end) |
-| VREF untrimmed, 27 C (reported) | none | 586.3 to 609.2 mV | 583.2 to 617.3 mV | slow_cold, 1.08 V, sample 9 (high end) |
-| VREF after trim, fast mode, 27 C | 596 to 604 mV | 598.3 to 601.6 mV | 598.7 to 601.7 mV | tt, 1.08 V, sample 7 |
-| VREF after trim, low-power mode, 27 C | 596 to 604 mV | 596.9 to 600.8 mV | 597.5 to 601.0 mV | fast_hot, 1.32 V, sample 2 |
-| Box tempco after trim, fast mode | at most 60 ppm/C | 64.8 ppm/C, missed | 66.6 ppm/C, missed | slow_cold, 1.32 V, sample 7 |
-| Box tempco after trim, low-power mode | at most 60 ppm/C | 66.1 ppm/C, missed | 67.3 ppm/C, missed | tt, 1.32 V, sample 7 |
-| Box tempco, stretch | at most 30 ppm/C | missed | missed, 31 of 90 above | |
-| VREF at code 2, mean plus 3 sigma | at most 600 mV | 574.3 mV | 578.0 mV | slow_cold, 1.2 V |
-| VREF at code 29, mean minus 3 sigma | at least 600 mV | 615.2 mV | 608.3 mV | fast_hot, 1.2 V |
-| Fast-mode wake-up into 5 pF, to 0.5 % | at most 2 us | 1.75 us | 1.85 us | slow_cold, 100 C, 1.08 V |
-| Low-power wake-up | at most 25 us | 1.72 us | 1.81 us | slow_cold, 100 C, 1.08 V |
-| Wake-up peak above final, fast / low-power | at most 30 mV | 9.9 / 10.1 mV | 5.7 / 6.1 mV | slow_cold, -20 C, 1.32 V |
-| Fast-mode wake-up 20, 60 or 150 ns after EN falls (project row) | at most 2 us | not run | 3.31 us, missed | slow_cold, 100 C, 1.32 V, 60 ns off |
-| Peak above final of that wake-up (project row) | at most 30 mV | not run | 18.6 mV | slow_cold, -20 C, 1.32 V, 60 ns off |
-| Supply current, fast mode | at most 50 uA | 27.9 uA | 27.9 uA | tt, 1.2 V, 27 C |
-| Supply current, low-power mode | at most 25 uA | 21.4 uA | 21.4 uA | tt, 1.2 V, 27 C |
-| Power-down current | at most 100 nA | 30.5 nA | 30.0 nA | fast_hot, 1.32 V, 100 C |
-| Phase margin, fast mode, codes 0, 16, 31 | at least 50 deg | 56.8 deg | 55.3 deg | fast_hot, -20 C, 1.32 V |
-| Phase margin, low-power mode | at least 50 deg | 78.7 deg | 78.9 deg | fast_hot, 100 C, 1.32 V |
-| Start-up error, 1 us ramp, fast / low-power | at most 0.5 % | 0.065 / 0.155 % | 0.165 / 0.156 % | slow_cold, 100 C, 1.08 V / tt, 27 C, 1.08 V |
-| Start-up error, 1 ms ramp, fast / low-power | at most 0.5 % | 0.0048 / 0.0014 % | 0.0005 / 0.0014 % | slow_cold, 100 C, 1.32 V |
-| Start-up, 1 us ramp, slow_cold, -20 C, 1.08 V, 10 samples, fast / low-power | at most 0.5 % | 0.033 / 0.097 % | 0.075 / 0.103 % | samples 9 and 5 |
-| Start-up peak above final, 1 us ramp, fast / low-power | at most 30 mV | 2.5 / 3.3 mV | 0 / 1.1 mV | fast_hot, 27 C, 1.08 V |
-| Start-up peak above final, 1 ms ramp, fast / low-power | at most 30 mV | 237 / 191 mV, missed | 237 / 191 mV, missed | slow_cold, -20 C, 1.32 V |
-| Mode change, disturbance to low power / to fast | at most 6 mV | 1.67 / 1.45 mV | 1.68 / 1.45 mV | fast_hot, -20 C, 1.08 V / slow_cold, -20 C, 1.32 V |
-| Mode change, time outside 0.5 % | at most 2 / 25 us | 0 / 0 us | 0 / 0 us | every point |
-| PSRR at 100 kHz, fast mode (stretch) | at least 30 dB | 33.9 dB | 34.9 dB | slow_cold |
-| Line regulation (reported) | none | -4.55 to 1.23 mV/V | -4.55 to 1.18 mV/V | |
-| Model wake-up against transistors, fast mode | within 15 % | | 8.9 % (model 1.263 us, transistors 1.386 us) | fast_hot, 100 C, 1.32 V |
-| Model VREF, code 16, 27 C (project row) | 570 to 630 mV | | 595.7 to 600.9 mV | every corner |
-
-One trim run of the 90 in the schematic run gave no value (tt, 1.08 V,
-sample 1): its temperature sweep found a second DC solution, which the bench
-reports as an error (design failures, second DC solution in one trim sweep).
-The schematic figures of the trimmed rows are the worst of the other 89. Over
-the 90 trim runs of the extracted run the chosen code lay between 11 and 22,
-and VREF in low-power mode sat 0.48 to 1.45 mV below fast mode.
-
-Forty mismatch samples of the trim bench at fast_hot, 27 C, 1.08 V
-(extracted core, `signoff sim signoff/hawref.toml trim --corner fast_hot
---samples 40 --at vdd=1.08 --at temp=27`) gave a fast-mode tempco of 2.0 to
-66.9 ppm/C, mean 25.9, sigma 15.8 and mean plus three sigma 73.4 ppm/C, with
-21 of 40 within the 30 ppm/C stretch row. The rows that miss are in
-`signoff/pending` with their best figures and the attempts made, and the
-design failures record the causes.
+In that run the trimmed box tempco reached 51.3 ppm/C in fast mode and
+52.0 ppm/C in low-power mode against 60 ppm/C, both in mismatch sample 10 at
+1.32 V, the fast-mode wake-up 1.90 us at slow_cold, 100 C, 1.08 V against
+2 us, and the wake-up 150 ns after EN falls 1.96 us. The fast-mode phase
+margin was 50.95 degrees at fast_hot, -20 C, 1.32 V. The peaks under the 1 ms
+supply ramp (201 and 152 mV against 30 mV) are pending. Forty mismatch samples of the trim
+bench at fast_hot, 1.08 V and at slow_cold, 1.32 V (`make tempco-record`,
+core extracted) gave a mean plus three sigma of at most 44.3 ppm/C, with 35
+to 39 of 40 samples within the 30 ppm/C stretch row (datasheet, trimming).
 
 ## Set-up
 

@@ -79,30 +79,30 @@ numbers. The low-power supply current comes closest, at 24.2 uA against 25 uA
 ## Present core
 
 The tables in this record come from the core at 1:8. After the change to a
-1:24 core with 12 um mirror units, one resistor array, a stronger VA boost and
-the discharge of VA while disabled, three of the benches were run again at
-the same eight points, core extracted, with the command below.
+1:24 core with 12 um mirror units, one resistor array, a VA boost of three
+branch currents and the discharge of VA while disabled, three of the benches
+were run again at the same eight points, core extracted, on commit 4a87efa,
+with the command below.
 
 ```
 signoff sim signoff/crossings/hawref_crossings.toml wake_fast wake_lp startup_1us -j 8 \
     --corner ss_passive_fast,ff_passive_slow --at temp=-20,100 --at vdd=1.08,1.32
 ```
 
-The fast-mode wake-up now meets its limit at every point, at most 1.978 us
-(ff_passive_slow, -20 C, 1.08 V) and 1.953 us at 100 C, 1.08 V. Six peaks
-still miss, all at ss_passive_fast.
+The fast-mode wake-up now meets its limit at every point, at most 1.951 us
+(ff_passive_slow, -20 C, 1.08 V) and 1.927 us at 100 C, 1.08 V. Four peaks
+still miss, all at ss_passive_fast, -20 C, 1.32 V.
 
-| Bench | Figure | Temperature (C) | Supply (V) | Value | Limit |
-|---|---|---|---|---|---|
-| wake_fast | peak over final | -20 | 1.32 | 56.7 mV | at most 30 mV |
-| wake_fast | peak over final | 100 | 1.32 | 33.3 mV | at most 30 mV |
-| wake_lp | peak over final | -20 | 1.32 | 57.7 mV | at most 30 mV |
-| wake_lp | peak over final | 100 | 1.32 | 34.2 mV | at most 30 mV |
-| startup_1us | peak over final, fast mode | -20 | 1.32 | 48.8 mV | at most 30 mV |
-| startup_1us | peak over final, low-power mode | -20 | 1.32 | 49.5 mV | at most 30 mV |
+| Bench | Figure | Value | Limit |
+|---|---|---|---|
+| wake_fast | peak over final | 53.0 mV | at most 30 mV |
+| wake_lp | peak over final | 54.0 mV | at most 30 mV |
+| startup_1us | peak over final, fast mode | 43.8 mV | at most 30 mV |
+| startup_1us | peak over final, low-power mode | 44.6 mV | at most 30 mV |
 
-Every start-up error stays within 0.5 % over the ten mismatch samples, at
-most 0.333 %. The other five benches were not run on the present core.
+The peaks at 100 C, 1.32 V are 28.7 and 29.7 mV. Every start-up error stays
+within 0.5 % over the ten mismatch samples, at most 0.353 %. The other five
+benches were not run on the present core.
 
 ## Likely causes
 

@@ -34,55 +34,62 @@ The inputs are static CMOS levels referred to VDD and VSS.
 
 ## Characteristics
 
-Figures are the worst over the named points. "Extracted" is the sign-off run
-of the committed design (`signoff run signoff/hawref.toml` inside `.ci/run`
-on a fresh clone) with the core as its extracted layout and the other four
-blocks as schematic with estimated wire loads. "Schematic" is the same
-benches with every block as schematic (`signoff sim signoff/hawref.toml ...
---schematic`, the same corners, points and seeds), run on an earlier commit
-whose circuits differ from these only in their comments. The two model rows give
-figures of the Verilog-A model, with its parameters taken from block
-simulations of the extracted core at the same corner. The corners are tt, slow_cold (ss, -20 C end) and fast_hot
-(ff, 100 C end), each over -20, 27 and 100 C and 1.08, 1.2 and 1.32 V where the
-row asks for it, with ten fixed-seed mismatch samples for the trimmed rows.
+Figures are signoff's summary of the sign-off run of commit 4a87efa
+(`signoff run signoff/hawref.toml` inside `.ci/run` on a fresh clone), with
+the core as its extracted layout and the other four blocks as schematic with
+estimated wire loads. The worst value and its place are given with the range
+over every point of the row. The corners are tt, slow_cold (ss, wcs passives
+and bipolars) and fast_hot (ff, bcs), each over -20, 27 and 100 C and 1.08,
+1.2 and 1.32 V where the row asks for it, with ten fixed-seed mismatch samples
+for the trimmed rows. The two model rows give figures of the Verilog-A model,
+with its parameters taken from block simulations of the extracted core at the
+same corner. No schematic run of every bench was made for this design.
 
-| Row | Limit | Schematic | Extracted | Where (extracted) |
+| Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| VREF, code 16, typical | 594 to 606 mV | 597.7 mV | 597.7 mV | tt, 1.2 V, 27 C |
-| VREF, code 16, all corners and points | 570 to 630 mV | 594.7 to 601.0 mV | 594.6 to 601.0 mV | fast_hot, 100 C, 1.08 V (low end) |
-| VREF untrimmed, 27 C (reported) | none | 586.3 to 609.2 mV | 583.2 to 617.3 mV | slow_cold, 1.08 V, sample 9 (high end) |
-| VREF after trim, fast mode, 27 C | 596 to 604 mV | 598.3 to 601.6 mV | 598.7 to 601.7 mV | tt, 1.08 V, sample 7 |
-| VREF after trim, low-power mode, 27 C | 596 to 604 mV | 596.9 to 600.8 mV | 597.5 to 601.0 mV | fast_hot, 1.32 V, sample 2 |
-| Box tempco after trim, fast mode | at most 60 ppm/C | 64.8 ppm/C, missed | 66.6 ppm/C, missed | slow_cold, 1.32 V, sample 7 |
-| Box tempco after trim, low-power mode | at most 60 ppm/C | 66.1 ppm/C, missed | 67.3 ppm/C, missed | tt, 1.32 V, sample 7 |
-| Box tempco, stretch | at most 30 ppm/C | missed | missed, 31 of 90 above | |
-| VREF at code 2, mean plus 3 sigma | at most 600 mV | 574.3 mV | 578.0 mV | slow_cold, 1.2 V |
-| VREF at code 29, mean minus 3 sigma | at least 600 mV | 615.2 mV | 608.3 mV | fast_hot, 1.2 V |
-| Fast-mode wake-up into 5 pF, to 0.5 % | at most 2 us | 1.75 us | 1.85 us | slow_cold, 100 C, 1.08 V |
-| Low-power wake-up | at most 25 us | 1.72 us | 1.81 us | slow_cold, 100 C, 1.08 V |
-| Wake-up peak above final, fast / low-power | at most 30 mV | 9.9 / 10.1 mV | 5.7 / 6.1 mV | slow_cold, -20 C, 1.32 V |
-| Fast-mode wake-up 20, 60 or 150 ns after EN falls (project row) | at most 2 us | not run | 3.31 us, missed | slow_cold, 100 C, 1.32 V, 60 ns off |
-| Peak above final of that wake-up (project row) | at most 30 mV | not run | 18.6 mV | slow_cold, -20 C, 1.32 V, 60 ns off |
-| Supply current, fast mode | at most 50 uA | 27.9 uA | 27.9 uA | tt, 1.2 V, 27 C |
-| Supply current, low-power mode | at most 25 uA | 21.4 uA | 21.4 uA | tt, 1.2 V, 27 C |
-| Power-down current | at most 100 nA | 30.5 nA | 30.0 nA | fast_hot, 1.32 V, 100 C |
-| Phase margin, fast mode, codes 0, 16, 31 | at least 50 deg | 56.8 deg | 55.3 deg | fast_hot, -20 C, 1.32 V |
-| Phase margin, low-power mode | at least 50 deg | 78.7 deg | 78.9 deg | fast_hot, 100 C, 1.32 V |
-| Start-up error, 1 us ramp, fast / low-power | at most 0.5 % | 0.065 / 0.155 % | 0.165 / 0.156 % | slow_cold, 100 C, 1.08 V / tt, 27 C, 1.08 V |
-| Start-up error, 1 ms ramp, fast / low-power | at most 0.5 % | 0.0048 / 0.0014 % | 0.0005 / 0.0014 % | slow_cold, 100 C, 1.32 V |
-| Start-up, 1 us ramp, slow_cold, -20 C, 1.08 V, 10 samples, fast / low-power | at most 0.5 % | 0.033 / 0.097 % | 0.075 / 0.103 % | samples 9 and 5 |
-| Start-up peak above final, 1 us ramp, fast / low-power | at most 30 mV | 2.5 / 3.3 mV | 0 / 1.1 mV | fast_hot, 27 C, 1.08 V |
-| Start-up peak above final, 1 ms ramp, fast / low-power | at most 30 mV | 237 / 191 mV, missed | 237 / 191 mV, missed | slow_cold, -20 C, 1.32 V |
-| Mode change, disturbance to low power / to fast | at most 6 mV | 1.67 / 1.45 mV | 1.68 / 1.45 mV | fast_hot, -20 C, 1.08 V / slow_cold, -20 C, 1.32 V |
-| Mode change, time outside 0.5 % | at most 2 / 25 us | 0 / 0 us | 0 / 0 us | every point |
-| PSRR at 100 kHz, fast mode (stretch) | at least 30 dB | 33.9 dB | 34.9 dB | slow_cold |
-| Line regulation (reported) | none | -4.55 to 1.23 mV/V | -4.55 to 1.18 mV/V | |
-| Model wake-up against transistors, fast mode | within 15 % | | 8.9 % (model 1.263 us, transistors 1.386 us) | fast_hot, 100 C, 1.32 V |
-| Model VREF, code 16, 27 C (project row) | 570 to 630 mV | | 595.7 to 600.9 mV | every corner |
+| VREF, fast mode, trim code 16, typical corner, 1.2 V, 27 C | 594 to 606 mV | 600.2 mV | tt | 600.2 to 600.2 mV |
+| VREF, fast mode, trim code 16, every corner over -20..100 C and 1.08..1.32 V | 570 to 630 mV | 604.6 mV | slow_cold temp=100 vdd=1.32 | 597.4 to 604.6 mV |
+| VREF untrimmed (code 16) at 27 C and 1.2 V: spread over corners and mismatch, reported | no limit | 603.9 mV | tt temp=27 vdd=1.08 sample 1 | 593.3 to 608.1 mV |
+| VREF after trim, fast mode, 27 C, 1.08..1.32 V, every corner and mismatch sample | 596 to 604 mV | 601.1 mV | slow_cold temp=27 vdd=1.08 sample 8 | 599 to 601.1 mV |
+| VREF after the same trim, low-power mode, 27 C, 1.08..1.32 V, every corner and mismatch sample | 596 to 604 mV | 597.2 mV | fast_hot temp=27 vdd=1.32 sample 9 | 597.2 to 600.4 mV |
+| Box-method tempco after trim, fast mode, -20..100 C, at each supply | at most 60 ppm/C | 51.27 ppm/C | tt temp=27 vdd=1.32 sample 10 | 4.014 to 51.27 ppm/C |
+| Box-method tempco after trim, low-power mode, -20..100 C, at each supply | at most 60 ppm/C | 52.01 ppm/C | fast_hot temp=27 vdd=1.32 sample 10 | 2.027 to 52.01 ppm/C |
+| Stretch: box-method tempco after trim, fast mode | at most 30 ppm/C | 51.27 ppm/C, missed | tt temp=27 vdd=1.32 sample 10 | 4.014 to 51.27 ppm/C |
+| Stretch: box-method tempco after trim, low-power mode | at most 30 ppm/C | 52.01 ppm/C, missed | fast_hot temp=27 vdd=1.32 sample 10 | 2.027 to 52.01 ppm/C |
+| Fast-mode wake-up, EN rising to VREF within 0.5 % of final, 5 pF load | at most 2 us | 1.902 us | slow_cold temp=100 vdd=1.08 | 0.9792 to 1.902 us |
+| Low-power wake-up, EN rising to VREF within 0.5 % of final, 5 pF load | at most 25 us | 1.865 us | slow_cold temp=100 vdd=1.08 | 0.9353 to 1.865 us |
+| Supply current, fast mode, typical, 1.2 V, 27 C | at most 50 uA | 28.01 uA | tt | 28.01 to 28.01 uA |
+| Supply current, low-power mode, typical, 1.2 V, 27 C | at most 25 uA | 21.5 uA | tt | 21.5 to 21.5 uA |
+| Power-down supply current (EN low), fast corner, 1.32 V, 100 C, FAST pin low and high | at most 100 nA | 29.21 nA | fast_hot fast=1 | 29.21 to 29.21 nA |
+| Loop phase margin, fast mode | at least 50 deg | 50.95 deg | fast_hot temp=-20 vdd=1.32 | 50.95 to 62.78 deg |
+| Loop phase margin, low-power mode | at least 50 deg | 77.94 deg | fast_hot temp=100 vdd=1.32 | 77.94 to 81.55 deg |
+| Start-up, fast mode, supply ramp 1 us with EN high: |VREF error| 2 us after the ramp | at most 0.5 % | 0.2133 % | slow_cold temp=100 vdd=1.08 | 0.0028 to 0.2133 % |
+| Start-up, low-power mode, supply ramp 1 us with EN high: |VREF error| 25 us after the ramp | at most 0.5 % | 0.09293 % | tt temp=-20 vdd=1.32 | 0.0096 to 0.09293 % |
+| Start-up, fast mode, supply ramp 1 ms with EN high: |VREF error| 2 us after the ramp | at most 0.5 % | 0.00059 % | slow_cold temp=100 vdd=1.32 | 7.1e-05 to 0.00059 % |
+| Start-up, low-power mode, supply ramp 1 ms with EN high: |VREF error| 25 us after the ramp | at most 0.5 % | 0.0017 % | slow_cold temp=100 vdd=1.32 | 0.00016 to 0.0017 % |
+| Start-up, fast mode, 1 us supply ramp, slow and cold at 1.08 V, over mismatch: |VREF error| 2 us after the ramp | at most 0.5 % | 0.2156 % | slow_cold temp=-20 vdd=1.08 sample 1 | 0.1505 to 0.2156 % |
+| Start-up, low-power mode, 1 us supply ramp, slow and cold at 1.08 V, over mismatch: |VREF error| 25 us after the ramp | at most 0.5 % | 0.06309 % | slow_cold temp=-20 vdd=1.08 sample 1 | 0.04291 to 0.06309 % |
+| Verilog-A model's fast-mode wake-up time against the transistors', |difference| in % | at most 15 % | 9.236 % | tt | 0.3436 to 9.236 % |
+| Stretch: PSRR at 100 kHz, fast mode | at least 30 dB | 35.9 dB | slow_cold | 35.9 to 39.31 dB |
+| Fast-mode wake-up when EN rises again 20 to 150 ns after it fell, to within 0.5 % of final, 5 pF load | at most 2 us | 1.963 us | slow_cold off=150n temp=100 vdd=1.08 | 0.8802 to 1.963 us |
+| Fast-mode wake-up when EN rises again 20 to 150 ns after it fell: peak of VREF above its final value | at most 30 mV | 27.23 mV | fast_hot off=20n temp=-20 vdd=1.32 | 0 to 27.23 mV |
+| VREF at trim code 2, fast mode, 27 C, 1.2 V: mean plus three sigma over mismatch at most 600 mV | at most 600 mV | 585 mV | slow_cold temp=27 vdd=1.2, 3sigma of 10 samples | 560.1 to 585 mV |
+| VREF at trim code 29, fast mode, 27 C, 1.2 V: mean minus three sigma over mismatch at least 600 mV | at least 600 mV | 613.8 mV | fast_hot temp=27 vdd=1.2, 3sigma of 10 samples | 613.8 to 639.9 mV |
+| Fast-mode wake-up: peak of VREF above its final value | at most 30 mV | 2.032 mV | slow_cold temp=100 vdd=1.32 | 0 to 2.032 mV |
+| Low-power wake-up: peak of VREF above its final value | at most 30 mV | 2.662 mV | slow_cold temp=100 vdd=1.32 | 0.559 to 2.662 mV |
+| Start-up, fast mode, 1 us supply ramp: peak of VREF above its final value | at most 30 mV | 0.00038 mV | slow_cold temp=-20 vdd=1.32 | 0 to 0.00038 mV |
+| Start-up, low-power mode, 1 us supply ramp: peak of VREF above its final value | at most 30 mV | 1.645 mV | fast_hot temp=27 vdd=1.08 | 0.5335 to 1.645 mV |
+| Start-up, fast mode, 1 ms supply ramp: peak of VREF above its final value | at most 30 mV | 201 mV, missed | slow_cold temp=-20 vdd=1.32 | 0.0031 to 201 mV |
+| Start-up, low-power mode, 1 ms supply ramp: peak of VREF above its final value | at most 30 mV | 152.3 mV, missed | slow_cold temp=-20 vdd=1.32 | 0 to 152.3 mV |
+| Dc line regulation of VREF, fast mode, code 16, 1.08 to 1.32 V | no limit | -3.099 mV/V | tt temp=-20 | -3.444 to 1.187 mV/V |
+| FAST falling with EN high: largest |VREF - low-power final| after the change, 5 pF load | at most 6 mV | 1.723 mV | fast_hot temp=27 vdd=1.08 | 0.5485 to 1.723 mV |
+| FAST rising with EN high: largest |VREF - fast final| after the change, 5 pF load | at most 6 mV | 1.756 mV | fast_hot temp=27 vdd=1.08 | 0.8728 to 1.756 mV |
+| FAST rising with EN high: VREF back within 0.5 % of the fast final, 5 pF load | at most 2 us | 0 us | tt temp=-20 vdd=1.08 | 0 to 0 us |
+| FAST falling with EN high: VREF back within 0.5 % of the low-power final, 5 pF load | at most 25 us | 0 us | tt temp=-20 vdd=1.08 | 0 to 0 us |
+| VREF of the Verilog-A model (a model figure), parameters from this corner's block simulations: code 16, fast mode, 27 C, the corner's supply | 570 to 630 mV | 603.7 mV | slow_cold | 597.9 to 603.7 mV |
 
-Over the 90 trim runs of the extracted sign-off run the chosen code lay
-between 11 and 22, and VREF in low-power mode sat 0.48 to 1.45 mV below fast
-mode.
+Over the 90 trim runs of that sign-off run the chosen code lay between 12
+and 19, and VREF in low-power mode sat 0.51 to 1.86 mV below fast mode.
 
 ## Model
 
@@ -105,39 +112,40 @@ No parameter is taken from the wake-up that the model is then compared on.
 
 | Parameter at tt, 27 C, 1.2 V | Value |
 |---|---|
-| PTAT and CTAT coefficients | +0.792 and -0.794 mV/K |
-| Trim step | 2.997 mV |
-| Supply coefficient | -1.46 mV/V |
-| Low-power shift | -0.86 mV |
-| Delay after EN, fast and low-power mode | 134 ns |
-| Loop time constant, fast and low-power mode | 112 ns and 1.15 us |
-| Loop crossover, fast and low-power mode | 762 kHz and 117 kHz |
-| Output resistance | 39.1 kOhm |
+| PTAT and CTAT coefficients | +0.800 and -0.791 mV/K |
+| Trim step | 2.001 mV |
+| Supply coefficient | -0.99 mV/V |
+| Low-power shift | -1.10 mV |
+| Delay after EN, fast and low-power mode | 188 and 187 ns |
+| Loop time constant, fast and low-power mode | 124 ns and 1.31 us |
+| Loop crossover, fast and low-power mode | 659 kHz and 103 kHz |
+| Output resistance | 39.2 kOhm |
 
-The model's fast-mode wake-up agrees with the transistors within 2.4 % at tt,
-27 C, 8.5 % at slow_cold, -20 C, 1.08 V and 8.9 % at fast_hot, 100 C, 1.32 V
-(model bench, `signoff sim signoff/hawref.toml model`). It is slow at
-slow_cold and fast at fast_hot because it has no term for the dip in current
-after the start-up releases. Its low-power wake-up is not compared.
+The model's fast-mode wake-up agrees with the transistors within 9.2 % at tt,
+27 C, 1.2 V (model 1.457 us, transistors 1.334 us), 0.3 % at slow_cold and
+3.0 % at fast_hot (model bench in the sign-off run above). It is slow at tt
+because its delay counts only the start-up sink's charge on VG and not the
+boost that charges VA at the same time. Its low-power wake-up is not compared.
 
 Records through the model, outside CI (`make model-trim`, `make model-psrr`):
 
 | Corner | VREF, code 0 to 31, 27 C | Mean step | Step range, 27 C | Largest step, -20 to 100 C | Monotonic | Box tempco, code 16 |
 |---|---|---|---|---|---|---|
-| tt | 549.8 to 642.7 mV | 2.997 mV | 2.989 to 3.006 mV | 3.736 mV at 100 C | at every temperature | 7.7 ppm/C |
-| slow_cold | 553.1 to 645.2 mV | 2.971 mV | 2.961 to 2.980 mV | 3.704 mV at 100 C | at every temperature | 10.7 ppm/C |
-| fast_hot | 547.7 to 641.6 mV | 3.029 mV | 3.000 to 3.059 mV | 3.803 mV at 100 C | at every temperature | 19.5 ppm/C |
+| tt | 568.2 to 630.2 mV | 2.001 mV | 2.001 to 2.002 mV | 2.488 mV at 100 C | at every temperature | 12.7 ppm/C |
+| slow_cold | 571.8 to 633.2 mV | 1.983 mV | 1.976 to 1.991 mV | 2.475 mV at 100 C | at every temperature | 29.2 ppm/C |
+| fast_hot | 565.7 to 628.4 mV | 2.023 mV | 2.013 to 2.033 mV | 2.527 mV at 100 C | at every temperature | 4.9 ppm/C |
 
 The model's ladder is a line with a small bow, so this record shows the step's
 size and its change with temperature, not the code-by-code irregularity of
 the drawn ladder. The box tempco here is the model's at code 16 without
 mismatch.
 
-The model's supply rejection at tt is 56.7 dB at 1 kHz, 55.4 dB at 10 kHz,
-41.2 dB at 100 kHz, 29.2 dB at 1 MHz and 33.8 dB at 10 MHz. At 100 kHz it is
-2.3 dB above the transistors' 39.0 dB (psrr bench, tt). Near the loop's
-crossover the transistors dip to about 21 dB at 1.3 MHz, which the model,
-with the loop as one pole, does not show.
+The model's supply rejection at tt is 60.0 dB at 1 kHz, 57.8 dB at 10 kHz,
+41.7 dB at 100 kHz, 30.1 dB at 1 MHz and 33.5 dB at 10 MHz. At 100 kHz it is
+2.4 dB above the transistors' 39.3 dB (psrr bench, tt). Near the loop's
+crossover the transistors dip further, which the model, with the loop as one
+pole, does not show. These records were made with `make model-trim` and
+`make model-psrr` on commit 4a87efa.
 
 ![PSRR against frequency](datasheet_psrr.png)
 
@@ -145,12 +153,24 @@ with the loop as one pole, does not show.
 
 The code is chosen once per part at 27 C and 1.2 V in fast mode. Step through
 the 32 codes and keep the one whose VREF lies nearest 600 mV. The ladder's
-steps are equal, about 3.0 mV, and VREF rises with the code, so a part lands
+steps are equal, about 2.0 mV, and VREF rises with the code, so a part lands
 within half a step of 600 mV. Because the code changes the PTAT resistor, the
 same code also corrects the slope. The untrimmed VREF at code 16 spread from
-583.2 to 617.3 mV over the 90 samples of the extracted sign-off run (all three
-corners, 1.08 to 1.32 V), and codes 2 and 29 reach beyond that spread by at
-least three sigma at every corner.
+593.3 to 608.1 mV over the 90 samples of the sign-off run (all three corners,
+1.08 to 1.32 V), and codes 2 and 29 reach beyond that spread by at least three
+sigma at every corner.
+
+Forty mismatch samples of the trim bench at the two points where the
+tempco rows came closest to their limit before (`make tempco-record`, core
+extracted, commit 4a87efa, seeds 1 to 40) gave the box tempco below. "Within
+30 ppm/C" counts the samples that meet the stretch row.
+
+| Point | Mode | Samples | Mean | Sigma | Mean + 3 sigma | Worst | Within 30 ppm/C |
+|---|---|---|---|---|---|---|---|
+| fast_hot, 27 C trim, 1.08 V | fast | 40 | 12.7 ppm/C | 8.0 ppm/C | 36.7 ppm/C | 34.1 ppm/C | 38 of 40 |
+| fast_hot, 27 C trim, 1.08 V | low power | 40 | 12.7 ppm/C | 8.0 ppm/C | 36.5 ppm/C | 37.1 ppm/C | 39 of 40 |
+| slow_cold, 27 C trim, 1.32 V | fast | 40 | 16.0 ppm/C | 9.4 ppm/C | 44.3 ppm/C | 46.9 ppm/C | 35 of 40 |
+| slow_cold, 27 C trim, 1.32 V | low power | 40 | 15.0 ppm/C | 9.6 ppm/C | 43.7 ppm/C | 45.6 ppm/C | 37 of 40 |
 
 ![trim transfer](datasheet_trim.png)
 
@@ -193,11 +213,8 @@ their best figures and are repeated here. The crossings are recorded in
 
 | Item | Figure | Limit | Cause |
 |---|---|---|---|
-| Box tempco after trim, ten samples | 66.6 ppm/C (fast), 67.3 ppm/C (low power), one sample at 1.32 V | 60 ppm/C | random slope of about 16 uV/K sigma, mostly the amplifier's offset and the core mirror ratio (estimate from sensitivities) |
-| Peak above final under a 1 ms supply ramp | 237 mV (fast), 191 mV (low power), slow_cold, -20 C | 30 mV | reached while VDD passes 0.87 V, below the operating range, where the core mirror has no headroom and the output mirror still has |
-| Wake-up peak at ss MOS with bcs passives and bipolars | 71 mV, -20 C, 1.32 V | 30 mV | crossing outside the three corners: the start-up's stop compares an nmos threshold with a resistor current, which the crossing moves apart; three recorded attempts |
-| Fast-mode wake-up at ff MOS with wcs passives and bipolars | 2.015 us, 100 C, 1.08 V | 2 us | same crossing cause and attempts |
-| Fast-mode wake-up 20 to 150 ns after EN falls (project row) | 3.31 us, slow_cold, 100 C, 1.32 V, 60 ns off | 2 us | VA keeps its charge on the amplifier's input, so the start-up's detector releases at once; a discharge of VA met the row but left operating points of the sign-off unsolved |
+| Peak above final under a 1 ms supply ramp | 201 mV (fast), 152 mV (low power), slow_cold, -20 C | 30 mV | reached while VDD passes 0.87 V, below the operating range, where the core mirror has no headroom and the output mirror still has |
+| Wake-up peak at ss MOS with bcs passives and bipolars | 54.0 mV, -20 C, 1.32 V | 30 mV | crossing outside the three corners: the start-up's stop compares an nmos threshold with a resistor current, which the crossing moves apart; three recorded attempts |
 
-At the end of the 1 ms ramp VREF lies within 0.005 % of its final value at
+At the end of the 1 ms ramp VREF lies within 0.002 % of its final value at
 every corner and point.

@@ -404,8 +404,8 @@ on every node in the sign-off configurations and the core at 1:24 with 12 um
 mirror units, the re-enable after 60 ns off had grown to 5.4 us at slow_cold,
 100 C, 1.08 V, because the larger VG capacitance slows the amplifier's own
 restart. The 0.15 um by 0.13 um discharge is now built. The wake_reenable
-bench gave 1.894 us and 27.0 mV at most over its 54 points, and the 1 ms ramp
-ran at all 27 points (core extracted).
+bench gave 1.963 us and 27.2 mV at most over its 54 points in the last CI run
+(core extracted).
 
 ## Start-up stop at the crossings
 
