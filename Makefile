@@ -29,9 +29,11 @@ build/model/hawref.osdi: model/hawref.va
 	mkdir -p build/model
 	$(OPENVAF) $< -o $@
 
+# the kit's pcell library writes its preprocessed code to a fixed name under
+# TMPDIR and removes it, so two builds side by side need their own TMPDIR
 layout:
-	mkdir -p build/layout
-	$(PYTHON_EXE) layout/hawref_core.py --out build/layout/hawref_core.gds
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON_EXE) layout/hawref_core.py --out build/layout/hawref_core.gds
 
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py --gds build/layout/hawref_core.gds --out doc/layout.png

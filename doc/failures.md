@@ -525,3 +525,13 @@ whole sign-off then failed model_wake at tt (model 1.460 us against 1.224 us,
 not the boost on VA. Three branch currents give 1.90 us at slow_cold, 9.2 %
 at tt and 1.963 us for the re-enable after 150 ns at slow_cold, 100 C,
 1.08 V (single benches, core extracted), and were built.
+
+## Parallel layout builds in the kit's temporary folder
+
+In a whole sign-off run the two planted layout faults build the layout side
+by side, each in its own copy of the project. Once, one build stopped in the
+kit's PCell library with "No such file or directory: /tmp/rfcmim_code_pre.py".
+The library writes its preprocessed code to that fixed name under the
+temporary folder and removes it after loading, so the other build had
+removed it first. `make layout` now gives each build a temporary folder of
+its own under `build/layout/`.
