@@ -15,7 +15,7 @@ build/gen/hawref_core.spice: cells/core_netlist.py
 	mkdir -p build/gen
 	$(PYTHON) cells/core_netlist.py --out $@
 
-build/gen/hawref_trim.spice: cells/trim_netlist.py
+build/gen/hawref_trim.spice: cells/trim_netlist.py cells/core_netlist.py
 	mkdir -p build/gen
 	$(PYTHON) cells/trim_netlist.py --out $@
 

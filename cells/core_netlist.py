@@ -9,7 +9,8 @@ import string
 # of the core is a ratio of unit counts. 95:9 for R2 against R4 puts the zero
 # of the trimmed slope near 600 mV. the ladder in the trim cell sits on 16
 # units of R1
-RES_UNIT = "rppd w=1u l=16.83u"
+RES_LENGTH_UM = 16.83
+RES_UNIT = f"rppd w=1u l={RES_LENGTH_UM}u"
 R2_UNITS = 95
 R4_UNITS = 9
 R1_FIXED_UNITS = 16

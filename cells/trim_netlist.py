@@ -4,6 +4,8 @@
 import argparse
 import pathlib
 
+from core_netlist import R1_FIXED_UNITS, RES_LENGTH_UM
+
 # resistance from each tap down to VC, in ohm, for equal VREF steps at
 # typical (code 16 at 600 mV). below the code 31 tap come the foot segment
 # and the fixed part of R1 in the core. solved from operating points of the whole reference at
@@ -21,7 +23,7 @@ OHM_PER_UM = 256.9
 CONTACT_OHMS = 70.2
 
 # fixed part of R1 in the core, as there
-R1_FIXED_OHMS = 16 * (OHM_PER_UM * 16.83 + CONTACT_OHMS)
+R1_FIXED_OHMS = R1_FIXED_UNITS * (OHM_PER_UM * RES_LENGTH_UM + CONTACT_OHMS)
 
 SWITCH = "sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u"
 
