@@ -76,8 +76,11 @@ In that run the trimmed box tempco reached 51.3 ppm/C in fast mode and
 margin was 50.95 degrees at fast_hot, -20 C, 1.32 V. The peaks under the 1 ms
 supply ramp (201 and 152 mV against 30 mV) are pending. Forty mismatch samples of the trim
 bench at fast_hot, 1.08 V and at slow_cold, 1.32 V (`make tempco-record`,
-core extracted) gave a mean plus three sigma of at most 44.3 ppm/C, with 35
-to 39 of 40 samples within the 30 ppm/C stretch row (datasheet, trimming).
+core extracted, seeds 1 to 40) had 35 to 39 of 40 samples within the
+30 ppm/C stretch row (datasheet, trimming). Other draws of the same size have
+shown a wider spread at 1.32 V, reaching close to the 60 ppm/C limit, so that
+record's mean plus three sigma is no bound on the spread of parts. The tempco
+rows are judged sample by sample.
 
 ## Set-up
 

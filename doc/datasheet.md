@@ -172,6 +172,11 @@ extracted, commit 4a87efa, seeds 1 to 40) gave the box tempco below. "Within
 | slow_cold, 27 C trim, 1.32 V | fast | 40 | 16.0 ppm/C | 9.4 ppm/C | 44.3 ppm/C | 46.9 ppm/C | 35 of 40 |
 | slow_cold, 27 C trim, 1.32 V | low power | 40 | 15.0 ppm/C | 9.6 ppm/C | 43.7 ppm/C | 45.6 ppm/C | 37 of 40 |
 
+These are the figures of seeds 1 to 40. Other draws of the same size have
+shown a wider spread at 1.32 V, reaching close to the 60 ppm/C limit, so the
+mean plus three sigma of this record is no bound on the spread of parts. The
+tempco rows are judged sample by sample.
+
 ![trim transfer](datasheet_trim.png)
 
 ## Main curves
