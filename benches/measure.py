@@ -126,6 +126,22 @@ def settling_time(time, values, final, tol, t0, hold=0.0):
     return crossing - t0
 
 
+def last_rising_crossing(time, values, level):
+    """Time of the last upward crossing of level, interpolated between the samples on either side."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("edge: time and values must have the same length, two or more")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("edge: time is not increasing")
+    rising = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    if not len(rising):
+        raise MeasureError(f"edge: the trace never rises through {level:.6g}")
+    index = int(rising[-1])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
 def peak_above(time, values, final, t0):
     """Largest excursion of the trace above final from t0 on, or zero where it never rises above final."""
     time = np.asarray(time, dtype=float)

@@ -14,8 +14,8 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 
 from measure import (  # noqa: E402
-    MeasureError, box_tempco_ppm, choose_code, loop_margins, peak_above, read_point, read_wrdata, settling_time,
-    tian_loop_gain,
+    MeasureError, box_tempco_ppm, choose_code, last_rising_crossing, loop_margins, peak_above, read_point, read_wrdata,
+    settling_time, tian_loop_gain,
 )
 from loopgain import worst_margin  # noqa: E402
 from trim import NODESET, SimulationError, deck_text, missing_blocks, source_levels, spiceinit_text  # noqa: E402
@@ -413,6 +413,67 @@ def test_settle_script_missing_final(tmp_path):
     result = run_script("settle.py", tmp_path, "--t0", "1e-6")
     assert result.returncode != 0 and result.stdout == ""
     assert "final.txt: file not found" in result.stderr
+
+
+# wake-up after a power-down: EN high, low from 0.5 us for the off-time, then high
+# again with a 2 ns edge. VREF falls while EN is low and settles with 200 ns
+# after the rise
+
+def write_reenable(folder, off, en_column=True):
+    rise = 0.502e-6 + off
+    time = np.unique(np.concatenate([np.linspace(0, rise + 4e-6, 4001), [0.5e-6, 0.502e-6, rise, rise + 2e-9]]))
+    en = np.interp(time, [0, 0.5e-6, 0.502e-6, rise, rise + 2e-9, 1], [1.2, 1.2, 0, 0, 1.2, 1.2])
+    vref = np.where(time < 0.5e-6, 0.6, 0.0)
+    after = time >= rise
+    vref[after] = 0.6 * (1 - np.exp(-(time[after] - rise) / 200e-9))
+    names = "v(vref) v(en_src)" if en_column else "v(vref)"
+    rows = [f" time {names}"]
+    for index, t in enumerate(time):
+        values = [t, vref[index]] + ([en[index]] if en_column else [])
+        rows.append(" ".join(f"{value:.12e}" for value in values))
+    (folder / "wake.txt").write_text("\n".join(rows) + "\n")
+    shutil.copy(CASES / "measure_wake_final.txt", folder / "final.txt")
+    return rise
+
+
+def test_rising_crossing_takes_the_last_edge():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    assert last_rising_crossing(time, [0, 1, 0, 0, 1, 1], 0.25) == pytest.approx(3.25)
+    assert last_rising_crossing(time, [0, 0, 1, 0, 0, 1], 0.25) == pytest.approx(4.25)
+
+
+def test_rising_crossing_ignores_falling_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert last_rising_crossing(time, [0, 1, 1, 0], 0.5) == pytest.approx(0.5)
+
+
+def test_rising_crossing_without_rise_fails():
+    with pytest.raises(MeasureError, match="never rises"):
+        last_rising_crossing([0.0, 1.0, 2.0], [1, 1, 0], 0.5)
+    with pytest.raises(MeasureError, match="same length"):
+        last_rising_crossing([0.0, 1.0], [0.0], 0.5)
+
+
+@pytest.mark.parametrize("off", [20e-9, 10e-6])
+def test_settle_script_edge_from_the_wake_file(tmp_path, off):
+    write_reenable(tmp_path, off)
+    result = run_script("settle.py", tmp_path, "--t0-edge", "v(en_src)", "--tol", "0.005")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["t_wake_us"] == pytest.approx(0.2 * math.log(200), abs=2e-4)
+
+
+def test_settle_script_edge_missing_vector_fails(tmp_path):
+    write_reenable(tmp_path, 1e-6, en_column=False)
+    result = run_script("settle.py", tmp_path, "--t0-edge", "v(en_src)")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "do not match" in result.stderr
+
+
+def test_settle_script_needs_one_start(tmp_path):
+    write_reenable(tmp_path, 1e-6)
+    assert run_script("settle.py", tmp_path).returncode != 0
+    both = run_script("settle.py", tmp_path, "--t0", "1e-6", "--t0-edge", "v(en_src)")
+    assert both.returncode != 0 and both.stdout == ""
 
 
 def test_worst_margin_both_orders():
