@@ -25,7 +25,7 @@ Xcore vdd 0 vg va vb vc vl vref hawref_core
 Xtrim vdd 0 vb vl tap t4 t3 t2 t1 t0 hawref_trim
 Xamp vdd 0 en tap va amp_out nbias ncas wake hawref_amp
 Xbias vdd 0 en fast vg nbias ncas hawref_bias
-Xstart vdd 0 en va vb vg wake hawref_startup
+Xstart vdd 0 en va vb vg tap wake hawref_startup
 Cload vref 0 5p
 
 * break at vg. both probe sources carry zero dc, so the operating point is

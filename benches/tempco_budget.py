@@ -123,7 +123,7 @@ def deck_text(pdk_root, corner, supply, cells, code, offsets):
         "vos_amp va_amp va dc {vos_amp}",
         "xamp vdd 0 en tap va_amp vg nbias ncas wake hawref_amp",
         "xbias vdd 0 en fast vg nbias ncas hawref_bias",
-        "xstart vdd 0 en va vb vg wake hawref_startup",
+        "xstart vdd 0 en va vb vg tap wake hawref_startup",
         "cload vref 0 5p",
         NODESET,
         ".control",

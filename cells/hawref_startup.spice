@@ -1,6 +1,6 @@
 * hawref_startup: vbe-referenced start-up on VA, replica stop on VG
 
-.subckt hawref_startup VDD VSS EN VA VB VG WAKE
+.subckt hawref_startup VDD VSS EN VA VB VG TAP WAKE
 
 * detector pull-up
 * MR0 is strong in the zero state and weak once VA is up. MR1 adds a share of
@@ -66,13 +66,23 @@ XMS VG X sinkx VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 XMS2 sinkx Y sink VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSE sink EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* VA emptied while disabled
+* VA, VB and TAP emptied while disabled
 * after a short power-down VA would keep its charge on the amplifier's 2 pF,
-* and the detector would release at once with the amplifier starved.
-* minimum length for the lowest leakage while enabled
+* and the detector would release at once with the amplifier starved. the tree
+* switches stop conducting once VB falls, so TAP would keep a few hundred mV
+* over the empty VA and the amplifier would start by holding the core off.
+* VB goes as well, so that every wake-up starts as the first one does.
+* VA's pull at minimum length for the lowest lv leakage while enabled. thick
+* oxide on VB, because an lv pull there leaked 0.6 nA at ff and 100 C and
+* raised VREF by 0.4 mV. TAP is tied to VB, not to VSS, because with a second
+* thick-oxide pull on TAP the solver stalled with EN low at ss MOS, bcs
+* passives, 100 C and 1.32 V. while enabled that switch sees only the few mV
+* between VB and the tap
 XMDP enb EN VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMDN enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMDA VA enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDT TAP enb VB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDB VB enb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * branch boosts while the start-up acts
 * VA carries 2 pF of compensation, four times the charge per unit current of

@@ -506,11 +506,9 @@ Findings
      - (review of the 1:24 plan) A wake-up after a short power-down misses
        2 us, and the larger VG capacitance can only make it slower.
      - serious
-     - VA is emptied while EN is low (S1). VB and the amplifier's 2 pF on
-       INM are not discharged separately, INM being VA.
-     - wake_reenable, 20, 60 and 150 ns off, every corner, core extracted.
-       The longer off-times of 1 and 10 us and the low-power re-enable were
-       not run.
+     - VA, TAP and VB are emptied while EN is low (S1, N1).
+     - wake_reenable, 20 ns to 10 us off, every corner, core extracted. The
+       low-power re-enable ran outside CI (design failures).
    * - M2
      - (review of the 1:24 plan) With a systematic slope of +10.2 uV/K and
        a random sigma of 12.4 uV/K the worst point has a margin of 2.1 sigma
@@ -627,9 +625,10 @@ Findings
        low-power mode and off-times from 150 ns to 20 us, and VB keeps its
        charge.
      - margin
-     - The re-enable bench covers three corners, both temperature ends and
-       supplies in fast mode. The rest is not run.
-     - wake_reenable; none yet for the rest.
+     - The re-enable rows cover off-times of 20 ns to 10 us at three
+       corners, both temperature ends and supplies in fast mode, and VB is
+       emptied while EN is low (N1). Mismatch is not run.
+     - wake_reenable; low-power re-enable outside CI (design failures).
    * - M-S9
      - (review of the start-up change) Power-down current rises by about
        1.6 nA, 7 nA at three sigma.
@@ -651,6 +650,13 @@ Findings
        55 uV of VREF (design failures, slow operating points of the
        extracted resistor array).
      - scratch runs named there.
+   * - N1
+     - Fast-mode wake-up 0.3 to 10 us after EN falls took 2.08 us at
+       slow_cold, 100 C, 1.08 V, because TAP stayed charged.
+     - minor
+     - Start-up empties TAP and VB while disabled. Reviewed with TAP pulled
+       to VSS.
+     - wake_fast_reenable, every corner.
 
 Trimmed-slope budget
 --------------------

@@ -100,9 +100,26 @@ still miss, all at ss_passive_fast, -20 C, 1.32 V.
 | startup_1us | peak over final, fast mode | 43.8 mV | at most 30 mV |
 | startup_1us | peak over final, low-power mode | 44.6 mV | at most 30 mV |
 
-The peaks at 100 C, 1.32 V are 28.7 and 29.7 mV. Every start-up error stays
+The peaks at 100 C, 1.32 V were 28.7 and 29.7 mV. Every start-up error stays
 within 0.5 % over the ten mismatch samples, at most 0.353 %. The other five
 benches were not run on the present core.
+
+Since then the start-up also empties VB and TAP while EN is low, and the
+amplifier no longer starts against the sink. The same command with
+`--samples 0` ran again on the wake-up benches with that start-up, and the
+start-up bench, whose EN follows the supply, was run once more as well. The
+fast-mode wake-up still meets its limit everywhere, at most 1.948 us
+(ff_passive_slow, -20 C, 1.08 V). Six peaks miss, all at ss_passive_fast and
+1.32 V.
+
+| Bench | Figure | Temperature (C) | Value | Limit |
+|---|---|---|---|---|
+| wake_fast | peak over final | -20 | 56.3 mV | at most 30 mV |
+| wake_lp | peak over final | -20 | 57.2 mV | at most 30 mV |
+| wake_fast | peak over final | 100 | 33.0 mV | at most 30 mV |
+| wake_lp | peak over final | 100 | 34.0 mV | at most 30 mV |
+| startup_1us | peak over final, fast mode | -20 | 43.8 mV | at most 30 mV |
+| startup_1us | peak over final, low-power mode | -20 | 44.6 mV | at most 30 mV |
 
 ## Likely causes
 
