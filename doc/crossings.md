@@ -114,10 +114,10 @@ fast-mode wake-up still meets its limit everywhere, at most 1.948 us
 
 | Bench | Figure | Temperature (C) | Value | Limit |
 |---|---|---|---|---|
-| wake_fast | peak over final | -20 | 56.2 mV | at most 30 mV |
+| wake_fast | peak over final | -20 | 56.3 mV | at most 30 mV |
 | wake_lp | peak over final | -20 | 57.2 mV | at most 30 mV |
-| wake_fast | peak over final | 100 | 32.9 mV | at most 30 mV |
-| wake_lp | peak over final | 100 | 34.0 mV | at most 30 mV |
+| wake_fast | peak over final | 100 | 33.0 mV | at most 30 mV |
+| wake_lp | peak over final | 100 | 34.1 mV | at most 30 mV |
 | startup_1us | peak over final, fast mode | -20 | 43.8 mV | at most 30 mV |
 | startup_1us | peak over final, low-power mode | -20 | 44.6 mV | at most 30 mV |
 

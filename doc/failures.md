@@ -550,7 +550,7 @@ after 500 ns off), while the start-up empties VA. At the next enable the
 amplifier sees INP about 0.3 V above INM and drives VG up against the sink,
 so the core current is short when the start-up releases.
 
-The start-up now empties VB as well while EN is low, and ties TAP to VA. The
+The start-up now empties VB as well while EN is low, and ties TAP to VB. The
 re-enable bench now starts from the enabled operating point and runs eight
 off-times from 20 ns to 10 us. Each trial below ran it at slow_cold, 100 C,
 1.08 V (core extracted), and the op bench at fast_hot, 100 C, 1.32 V.
@@ -563,6 +563,7 @@ off-times from 20 ns to 10 us. Each trial below ran it at slow_cold, 100 C,
 | TAP and VB to VSS thick oxide 0.3 by 0.45 um | 1.914 us, 1 us off | +0.01 mV |
 | VB to VSS thick oxide, TAP to VB lv | 1.914 us, 1 us off | +0.01 mV |
 | VB to VSS thick oxide, TAP to VA lv | 1.915 us, 1 us off | +0.01 mV |
+| VB to VSS and TAP to VB, both thick oxide | 1.912 us, 1 us off | +0.01 mV |
 
 The lv pull leaks 0.62 nA at ff, 100 C, 0.55 V, the thick-oxide one 12 pA,
 and it still conducts 6 uA at ss with 1.08 V on its gate. The fourth passed
@@ -575,19 +576,22 @@ re-enable point (at most 1.914 us and 22.7 mV over the 144 points), but in a
 whole sign-off run the trim bench's operating point of one code stopped on a
 singular matrix at the internal base of a core npn (tt, 27 C, 1.2 V, sample
 4). Without the TAP switch, with TAP pulled to VSS by a thick-oxide device,
-and with TAP tied to VA, the same sample ran. The last was built, because its
-switch sees only the amplifier's offset while enabled and it shorts the
-amplifier's two inputs while disabled. The failures of the fourth and fifth
-are solver failures on this netlist and were not traced further, so the
-choice rests on these runs and on the whole sign-off run.
+and with TAP tied to VA, the same sample ran. With TAP tied to VA by the lv
+device, the next whole sign-off run stopped in the 1 ms supply ramp at
+slow_cold, -20 C, 1.08 V, at 0.68 ms, with "timestep too small" in a Q2 unit
+of the extracted core, which carries the kit's self-heating. The last form
+ties TAP to VB through a second thick-oxide device, which stays off while
+the supply ramps with EN. It ran the trim sample, every point of the 1 us and
+1 ms start-up benches and the crossing, and was built. The failures of the
+earlier forms are solver failures on this netlist and were not traced
+further, so the choice rests on these runs and on the whole sign-off run.
 
 With the built circuit the re-enable bench met every point at slow_cold,
-100 C, 1.08 V (at most 1.915 us). The whole sign-off run gives the figures
+100 C, 1.08 V (at most 1.912 us). The whole sign-off run gives the figures
 at every corner (datasheet). A low-power copy of the bench, outside CI, took
 at most 1.87 us over 20 ns, 300 ns, 1 and 10 us off at the three corners,
 -20 and 100 C, 1.08 and 1.32 V. The 1 ms supply-ramp peaks at slow_cold,
--20 C stayed at 201 and 152 mV (with the fifth form, whose EN follows the
-supply as here, so both pulls stay off).
+-20 C stayed at 201 and 152 mV.
 
 TAP had also sat charged in the powered-down operating point at tt and
 27 C, so the first fast-mode wake-up there became 54 ns faster (1.334 to
@@ -597,5 +601,5 @@ The amplifier now helps the sink from the first nanoseconds instead of
 working against it, so at slow_cold, 1.32 V the first wake-up overshoots by up
 to 4.1 mV and settles from above (1.51 us at 100 C against 1.18 us before),
 and at the crossing of ss MOS with bcs passives the wake-up peaks rose from
-53.0 and 54.0 to 56.2 and 57.2 mV at -20 C, 1.32 V and from 28.7 and 29.7 to
-32.9 and 34.0 mV at 100 C, 1.32 V (fast and low-power mode).
+53.0 and 54.0 to 56.3 and 57.2 mV at -20 C, 1.32 V and from 28.7 and 29.7 to
+33.0 and 34.1 mV at 100 C, 1.32 V (fast and low-power mode).
