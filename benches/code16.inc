@@ -21,4 +21,4 @@ Cload vref 0 5p
 * core stuck below it shows as an error
 .nodeset v(xdut.vg)={vdd-0.51} v(xdut.va)=0.63 v(xdut.vb)=0.64 v(xdut.tap)=0.63 v(xdut.vc)=0.55 v(vref)=0.6
 + v(xdut.xstart.x)=0.01 v(xdut.nbias)=0.15 v(xdut.ncas)=0.4 v(xdut.xamp.fl)={vdd-0.31} v(xdut.xamp.fr)={vdd-0.31}
-+ v(xdut.xamp.nl)={vdd-0.67} v(xdut.xamp.tail)=0.43 v(xdut.xstart.wakeb)={vdd} v(xdut.wake)=0 v(xdut.xstart.y)=0 v(xdut.xstart.p)=0
++ v(xdut.xamp.nl)={vdd-0.67} v(xdut.xamp.tail)=0.43 v(xdut.xstart.wakeb)={vdd} v(xdut.wake)=0 v(xdut.xstart.y)=0 v(xdut.xstart.p)=0 v(xdut.xstart.enb)=0

@@ -38,7 +38,7 @@ ilg 0 amp_out dc 0 ac 0
 * the core nodes alone the operating point failed at slow_cold
 .nodeset v(vg)={vdd-0.51} v(amp_out)={vdd-0.51} v(va)=0.63 v(vb)=0.64 v(tap)=0.63 v(vc)=0.55
 + v(vref)=0.6 v(xstart.x)=0.01 v(nbias)=0.15 v(ncas)=0.4 v(xamp.fl)={vdd-0.31}
-+ v(xamp.fr)={vdd-0.31} v(xamp.nl)={vdd-0.67} v(xamp.tail)=0.43
++ v(xamp.fr)={vdd-0.31} v(xamp.nl)={vdd-0.67} v(xamp.tail)=0.43 v(xstart.enb)=0
 
 .control
 set wr_vecnames

@@ -44,7 +44,7 @@ VARIANTS = {
 NODESET = (".nodeset v(vg)={vdd-0.51} v(va)=0.63 v(vb)=0.64 v(tap)=0.63 v(vc)=0.55 v(vref)=0.6"
            " v(xstart.x)=0.01 v(nbias)=0.15 v(ncas)=0.4 v(xamp.fl)={vdd-0.31} v(xamp.fr)={vdd-0.31}"
            " v(xamp.nl)={vdd-0.67} v(xamp.tail)=0.43 v(xstart.wakeb)={vdd} v(wake)=0 v(xstart.y)=0"
-           " v(xstart.p)=0")
+           " v(xstart.p)=0 v(xstart.enb)=0")
 
 
 class BudgetError(Exception):

@@ -32,7 +32,7 @@ NODESET = (".nodeset v(xdut.vg)={vdd-0.51} v(xdut.va)=0.63 v(xdut.vb)=0.64 v(xdu
            " v(xdut.vc)=0.55 v(vref)=0.6 v(xdut.xstart.x)=0.01 v(xdut.nbias)=0.15"
            " v(xdut.ncas)=0.4 v(xdut.xamp.fl)={vdd-0.31} v(xdut.xamp.fr)={vdd-0.31}"
            " v(xdut.xamp.nl)={vdd-0.67} v(xdut.xamp.tail)=0.43 v(xdut.xstart.wakeb)={vdd}"
-           " v(xdut.wake)=0 v(xdut.xstart.y)=0 v(xdut.xstart.p)=0")
+           " v(xdut.wake)=0 v(xdut.xstart.y)=0 v(xdut.xstart.p)=0 v(xdut.xstart.enb)=0")
 KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 # the sweeps start 2 C from the trim temperature, where VREF moves by well

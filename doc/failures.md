@@ -582,7 +582,11 @@ slow_cold, -20 C, 1.08 V, at 0.68 ms, with "timestep too small" in a Q2 unit
 of the extracted core, which carries the kit's self-heating. The last form
 ties TAP to VB through a second thick-oxide device, which stays off while
 the supply ramps with EN. It ran the trim sample, every point of the 1 us and
-1 ms start-up benches and the crossing, and was built. The failures of the
+1 ms start-up benches and the crossing, and was built. In the whole sign-off
+run that followed, one trim operating point (fast_hot, 27 C, 1.08 V, sample
+9, code 17) stopped in the same way. It solved once the enabled-state nodeset
+named the start-up's inverter output at 0 V, as the benches' nodesets now do,
+and the other eight samples gave the same figures as before. The failures of the
 earlier forms are solver failures on this netlist and were not traced
 further, so the choice rests on these runs and on the whole sign-off run.
 
