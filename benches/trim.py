@@ -33,6 +33,12 @@ NODESET = (".nodeset v(xdut.vg)={vdd-0.51} v(xdut.va)=0.63 v(xdut.vb)=0.64 v(xdu
            " v(xdut.ncas)=0.4 v(xdut.xamp.fl)={vdd-0.31} v(xdut.xamp.fr)={vdd-0.31}"
            " v(xdut.xamp.nl)={vdd-0.67} v(xdut.xamp.tail)=0.43 v(xdut.xstart.wakeb)={vdd}"
            " v(xdut.wake)=0 v(xdut.xstart.y)=0 v(xdut.xstart.p)=0 v(xdut.xstart.enb)=0")
+# a second start for an analysis that fails from the first: the solver can meet
+# a NaN in its first steps from one start and not from another (seen at one
+# point of a sign-off run, where the bipolars' thermal nodes took it). this one
+# also names the start-up's idle branches at their enabled levels
+SECOND_NODESET = NODESET + (" v(xdut.xstart.ba)={vdd} v(xdut.xstart.bb)={vdd} v(xdut.xstart.pr)={vdd}"
+                            " v(xdut.xstart.pm)=0 v(xdut.xstart.sink)=0 v(xdut.xstart.sinkx)=0")
 KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 # the sweeps start 2 C from the trim temperature, where VREF moves by well
@@ -47,7 +53,7 @@ class SimulationError(Exception):
     pass
 
 
-def deck_text(header, netlist, blocks, top):
+def deck_text(header, netlist, blocks, top, nodeset=NODESET):
     lines = [
         "hawref trim search and tempco",
         f".include {header}",
@@ -69,7 +75,7 @@ def deck_text(header, netlist, blocks, top):
         "xdut vdd 0 en fast t4 t3 t2 t1 t0 vref hawref",
         f"cload vref 0 {LOAD}",
         "",
-        NODESET,
+        nodeset,
         ".end",
         "",
     ]
@@ -203,6 +209,61 @@ class Session:
         self.log.close()
 
 
+class TwoStarts:
+    """Each analysis from the first start, and from the second where the first fails.
+
+    Both decks carry the same seed and devices, so they draw the same mismatch;
+    check_draw shows it by solving a point of the first start from the second.
+    """
+
+    def __init__(self, first, open_second):
+        self.first = first
+        self.open_second = open_second
+        self.second = None
+        self.solved = None
+        self.retried = []
+
+    def _either(self, method, args, label):
+        try:
+            value = getattr(self.first, method)(*args)
+        except SimulationError as error:
+            if self.second is None:
+                self.second = self.open_second()
+            try:
+                value = getattr(self.second, method)(*args)
+            except SimulationError as again:
+                raise SimulationError(f"{error}; from the second start: {again}") from again
+            self.retried.append(label)
+            return value
+        if method == "vref" and self.solved is None:
+            self.solved = (args, value)
+        return value
+
+    def vref(self, supply, temp, code, fast):
+        label = f"op at {supply:g} V, {temp:g} C, code {code}, {'fast' if fast else 'lp'}"
+        return self._either("vref", (supply, temp, code, fast), label)
+
+    def temperature_sweep(self, supply, code, fast):
+        label = f"temperature sweep at {supply:g} V, code {code}, {'fast' if fast else 'lp'}"
+        return self._either("temperature_sweep", (supply, code, fast), label)
+
+    def check_draw(self):
+        if self.second is None:
+            return
+        if self.solved is None:
+            raise SimulationError("the second start was used, and the first solved no op to compare it with")
+        args, value = self.solved
+        again = self.second.vref(*args)
+        if abs(again - value) > REPEAT_TOLERANCE_V:
+            raise SimulationError(
+                f"the two starts disagree at the same op ({value:.9f} V and {again:.9f} V), so they drew apart")
+
+    def close(self):
+        for session in (self.first, self.second):
+            if session:
+                session.close()
+
+
 def measure(session, supply):
     table = {code: session.vref(TRIM_VDD, TRIM_TEMP, code, True) for code in CODES}
     code = choose_code(list(table), list(table.values()), TARGET_V)
@@ -226,6 +287,7 @@ def measure(session, supply):
     if abs(repeat - table[CODES[0]]) > REPEAT_TOLERANCE_V:
         raise SimulationError(
             f"code {CODES[0]} gave {table[CODES[0]]:.9f} V first and {repeat:.9f} V last in the same session")
+    session.check_draw()
     return figures
 
 
@@ -256,21 +318,41 @@ def main():
 
     deck = folder / "trim.sp"
     deck.write_text(deck_text(header, netlist, blocks, top))
-    session = None
+
+    def open_session(deck, where):
+        (where / ".spiceinit").write_text(spiceinit_text(pdk_root))
+        session = Session(deck, where)
+        try:
+            session.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+        except SimulationError:
+            session.close()
+            raise
+        return session
+
+    def open_second():
+        where = folder / "second_start"
+        where.mkdir(exist_ok=True)
+        second = where / "trim.sp"
+        second.write_text(deck_text(header, netlist, blocks, top, SECOND_NODESET))
+        return open_session(second, where)
+
+    solver = None
     try:
-        (folder / ".spiceinit").write_text(spiceinit_text(pdk_root))
-        session = Session(deck, folder)
-        session.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
-        figures = measure(session, supply)
+        solver = TwoStarts(open_session(deck, folder), open_second)
+        figures = measure(solver, supply)
     except (OSError, SimulationError, MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:
-        if session:
-            session.close()
+        if solver:
+            solver.close()
 
-    for label in session.notes:
-        print(f"trim: note: {label} needed a transient op", file=sys.stderr)
+    for session in (solver.first, solver.second):
+        for label in session.notes if session else []:
+            print(f"trim: note: {label} needed a transient op", file=sys.stderr)
+    for label in solver.retried:
+        print(f"trim: note: the {label} failed from the first start and was solved from the second",
+              file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trim: ngspice used {usage.ru_utime + usage.ru_stime:.1f} CPU s", file=sys.stderr)
     for name, value in figures.items():

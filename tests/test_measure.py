@@ -18,7 +18,8 @@ from measure import (  # noqa: E402
     settling_time, tian_loop_gain,
 )
 from loopgain import worst_margin  # noqa: E402
-from trim import NODESET, SimulationError, deck_text, missing_blocks, source_levels, spiceinit_text  # noqa: E402
+from trim import (  # noqa: E402
+    NODESET, SECOND_NODESET, SimulationError, TwoStarts, deck_text, missing_blocks, source_levels, spiceinit_text)
 
 LG_NAMES = ["v(amp_out)", "v(vg)", "i(vlg)"]
 
@@ -290,6 +291,92 @@ def test_trim_deck_has_the_enabled_nodeset_and_every_block(tmp_path):
     assert deck.splitlines()[0] == "hawref trim search and tempco"
     assert NODESET in deck.splitlines()
     assert "v(xdut.vg)={vdd-0.51}" in NODESET
+
+
+class FakeSession:
+    """Ops from a table of levels by code; codes in `fails` stop as a solver failure would."""
+
+    def __init__(self, offset=0.0, fails=()):
+        self.offset = offset
+        self.fails = set(fails)
+        self.calls = []
+        self.closed = False
+
+    def vref(self, supply, temp, code, fast):
+        self.calls.append(code)
+        if code in self.fails:
+            raise SimulationError(f"code {code}: timestep too small")
+        return 0.59 + 0.001 * code + self.offset
+
+    def temperature_sweep(self, supply, code, fast):
+        if code in self.fails:
+            raise SimulationError(f"sweep at code {code}: timestep too small")
+        return np.array([-20.0, 100.0]), np.array([0.6, 0.6 + self.offset])
+
+    def close(self):
+        self.closed = True
+
+
+def test_trim_second_start_takes_a_failed_op():
+    first, second = FakeSession(fails=[12]), FakeSession()
+    opened = []
+    solver = TwoStarts(first, lambda: opened.append(1) or second)
+    values = [solver.vref(1.2, 27, code, True) for code in (11, 12, 13)]
+    assert values == pytest.approx([0.601, 0.602, 0.603], abs=1e-12)
+    assert opened == [1] and second.calls == [12]
+    assert solver.retried == ["op at 1.2 V, 27 C, code 12, fast"]
+    solver.check_draw()
+    assert second.calls == [12, 11]
+    solver.close()
+    assert first.closed and second.closed
+
+
+def test_trim_second_start_takes_a_failed_sweep():
+    solver = TwoStarts(FakeSession(fails=[5]), lambda: FakeSession())
+    solver.vref(1.2, 27, 4, True)
+    temps, values = solver.temperature_sweep(1.32, 5, False)
+    assert list(temps) == [-20.0, 100.0]
+    assert solver.retried == ["temperature sweep at 1.32 V, code 5, lp"]
+    solver.check_draw()
+
+
+def test_trim_second_start_on_another_draw_fails():
+    for offset in (1e-5, -1e-5):
+        solver = TwoStarts(FakeSession(fails=[12]), lambda: FakeSession(offset=offset))
+        solver.vref(1.2, 27, 11, True)
+        solver.vref(1.2, 27, 12, True)
+        with pytest.raises(SimulationError, match="drew apart"):
+            solver.check_draw()
+
+
+def test_trim_second_start_with_nothing_to_compare_fails():
+    solver = TwoStarts(FakeSession(fails=[0]), lambda: FakeSession())
+    solver.vref(1.2, 27, 0, True)
+    with pytest.raises(SimulationError, match="no op to compare"):
+        solver.check_draw()
+
+
+def test_trim_both_starts_failing_fails():
+    solver = TwoStarts(FakeSession(fails=[12]), lambda: FakeSession(fails=[12]))
+    with pytest.raises(SimulationError, match="code 12: timestep too small; from the second start: code 12"):
+        solver.vref(1.2, 27, 12, True)
+
+
+def test_trim_second_start_unused_when_the_first_solves():
+    def never():
+        raise AssertionError("second start opened")
+    solver = TwoStarts(FakeSession(), never)
+    solver.vref(1.2, 27, 3, True)
+    solver.check_draw()
+    assert solver.retried == []
+
+
+def test_trim_second_deck_names_more_nodes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    deck = deck_text(tmp_path / "h.spice", netlist, [], ROOT / "cells" / "hawref.spice", SECOND_NODESET)
+    assert SECOND_NODESET in deck.splitlines() and NODESET not in deck.splitlines()
+    assert SECOND_NODESET.startswith(NODESET) and "v(xdut.xstart.ba)={vdd}" in SECOND_NODESET
 
 
 def test_trim_spiceinit(tmp_path):

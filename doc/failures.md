@@ -586,8 +586,21 @@ the supply ramps with EN. It ran the trim sample, every point of the 1 us and
 run that followed, one trim operating point (fast_hot, 27 C, 1.08 V, sample
 9, code 17) stopped in the same way. It solved once the enabled-state nodeset
 named the start-up's inverter output at 0 V, as the benches' nodesets now do,
-and the other eight samples gave the same figures as before. The failures of the
-earlier forms are solver failures on this netlist and were not traced
+and the other eight samples gave the same levels and codes as before, with
+tempco figures within 0.001 ppm/C. The next whole run stopped at another trim
+operating point (fast_hot, 27 C, 1.32 V, sample 8, code 12): the solver met a
+NaN on its first steps, in the thermal node of a core npn, and no gmin,
+source or transient stepping recovered. The previous start-up form, run on
+the same point, also needed gmin stepping for every op, so the trim bench's
+ops were fragile before this change. Small changes of the nodeset (one node
+fewer, or the start-up's idle branches named as well) each solved it, at
+585.236 mV. The trim bench now solves an analysis that fails from its first
+nodeset again from a second one that names those branches too, in a second
+ngspice process with the same seed, and shows that both draw the same
+mismatch by solving one op of the first process again; the notes list each
+such analysis. On that sample the op of code 12 and both 1.32 V temperature
+sweeps failed from the first start and solved from the second. The failures
+of the start-up forms are solver failures on this netlist and were not traced
 further, so the choice rests on these runs and on the whole sign-off run.
 
 With the built circuit the re-enable bench met every point at slow_cold,
