@@ -397,8 +397,8 @@ Findings
        extraction, which the sign-off's 1 TOhm shunt now settles (design
        failures, slow operating points of the extracted resistor array).
        Reviewed as M-S rows.
-     - wake_fast_reenable and wake_fast_reenable_peak, 20, 60 and 150 ns
-       off, every corner, core extracted: 1.963 us and 27.2 mV at most
+     - wake_fast_reenable and wake_fast_reenable_peak, 20 ns to 10 us
+       off, every corner, core extracted: 1.912 us and 22.8 mV at most
        (last CI run).
    * - S2
      - (review of the stop change) VREF peaks 17.7 mV above final at ss MOS
@@ -443,7 +443,7 @@ Findings
        10.4 uV/K sigma, short of the 10 uV/K aimed at, and the systematic
        slope spreads over 10.5 uV/K with the supply (trimmed-slope budget).
      - tempco_fast and tempco_lp (locked), trim bench, 90 runs, core
-       extracted, last CI run: 51.3 ppm/C fast and 52.0 ppm/C low power at
+       extracted, last CI run: 51.3 ppm/C fast and 52.2 ppm/C low power at
        worst, both in sample 10 at 1.32 V. ``make tempco-record`` for forty
        samples at fast_hot, 1.08 V and slow_cold, 1.32 V (datasheet,
        trimming), ``make tempco-budget`` for the slopes.
@@ -610,7 +610,7 @@ Findings
        at fast corners and at the crossing grows.
      - margin
      - The peaks stay within 30 mV at the three corners. At ss MOS with bcs
-       passives the wake-up peak is 54.0 mV, under the 71 mV of the 1:8
+       passives the wake-up peak is 57.2 mV, under the 71 mV of the 1:8
        core (pending crossings_peak).
      - wake_fast_peak, wake_lp_peak, wake_fast_reenable_peak; crossings
        record.

@@ -61,7 +61,7 @@ with its budget in the design review (K1 and the trimmed-slope budget).
 ## Results
 
 The datasheet (`doc/datasheet.md`) gives every row of the last whole sign-off
-run (`bash .ci/run` on a fresh clone of commit 4a87efa, which runs
+run (`bash .ci/run` on a fresh clone of commit 32ee4a8, which runs
 `signoff run signoff/hawref.toml`), with the core as its extracted layout
 and the other four blocks as schematic with estimated wire loads. It ended in
 SIGNOFF OPEN: every failing row is on the pending list. The extracted core
@@ -71,10 +71,11 @@ to ground (`rshunt`), which moves VREF by about 55 uV and keeps the floating
 resistor bodies of the extraction from stalling the operating points.
 
 In that run the trimmed box tempco reached 51.3 ppm/C in fast mode and
-52.0 ppm/C in low-power mode against 60 ppm/C, both in mismatch sample 10 at
-1.32 V, the fast-mode wake-up 1.90 us at slow_cold, 100 C, 1.08 V against
-2 us, and the wake-up 150 ns after EN falls 1.96 us. The fast-mode phase
-margin was 50.95 degrees at fast_hot, -20 C, 1.32 V. The peaks under the 1 ms
+52.2 ppm/C in low-power mode against 60 ppm/C, both in mismatch sample 10 at
+1.32 V, the fast-mode wake-up 1.88 us at slow_cold, 100 C, 1.08 V against
+2 us, and a fast-mode wake-up after EN had been low for 20 ns to 10 us at
+most 1.91 us (1 us low, same point). The fast-mode phase margin was
+50.94 degrees at fast_hot, -20 C, 1.32 V. The peaks under the 1 ms
 supply ramp (201 and 152 mV against 30 mV) are pending. Forty mismatch samples of the trim
 bench at fast_hot, 1.08 V and at slow_cold, 1.32 V (`make tempco-record`,
 core extracted, seeds 1 to 40) had 35 to 39 of 40 samples within the
@@ -106,9 +107,9 @@ The project needs `signoff`, the sign-off tool of this workplace, on the path
 limits, with ten fixed-seed mismatch samples where a row asks for them, and
 holds each figure to the specification. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. The last CI run took 26 minutes from a fresh clone on 8 cores shared
-with other simulations, of which the specification's rows took 1393 s and the
-two planted circuit faults 86 s. It ended in SIGNOFF OPEN for hawref and SIGNOFF PASS for
+list. The last CI run took 46 minutes from a fresh clone on 8 cores, of
+which the specification's rows took 2395 s and the two planted circuit faults
+225 s. It ended in SIGNOFF OPEN for hawref and SIGNOFF PASS for
 hawref_core.
 
 ## Layout

@@ -34,7 +34,7 @@ The inputs are static CMOS levels referred to VDD and VSS.
 
 ## Characteristics
 
-Figures are signoff's summary of the sign-off run of commit 4a87efa
+Figures are signoff's summary of the sign-off run of commit 32ee4a8
 (`signoff run signoff/hawref.toml` inside `.ci/run` on a fresh clone), with
 the core as its extracted layout and the other four blocks as schematic with
 estimated wire loads. The worst value and its place are given with the range
@@ -52,38 +52,38 @@ same corner. No schematic run of every bench was made for this design.
 | VREF untrimmed (code 16) at 27 C and 1.2 V: spread over corners and mismatch, reported | no limit | 603.9 mV | tt temp=27 vdd=1.08 sample 1 | 593.3 to 608.1 mV |
 | VREF after trim, fast mode, 27 C, 1.08..1.32 V, every corner and mismatch sample | 596 to 604 mV | 601.1 mV | slow_cold temp=27 vdd=1.08 sample 8 | 599 to 601.1 mV |
 | VREF after the same trim, low-power mode, 27 C, 1.08..1.32 V, every corner and mismatch sample | 596 to 604 mV | 597.2 mV | fast_hot temp=27 vdd=1.32 sample 9 | 597.2 to 600.4 mV |
-| Box-method tempco after trim, fast mode, -20..100 C, at each supply | at most 60 ppm/C | 51.27 ppm/C | tt temp=27 vdd=1.32 sample 10 | 4.014 to 51.27 ppm/C |
-| Box-method tempco after trim, low-power mode, -20..100 C, at each supply | at most 60 ppm/C | 52.01 ppm/C | fast_hot temp=27 vdd=1.32 sample 10 | 2.027 to 52.01 ppm/C |
-| Stretch: box-method tempco after trim, fast mode | at most 30 ppm/C | 51.27 ppm/C, missed | tt temp=27 vdd=1.32 sample 10 | 4.014 to 51.27 ppm/C |
-| Stretch: box-method tempco after trim, low-power mode | at most 30 ppm/C | 52.01 ppm/C, missed | fast_hot temp=27 vdd=1.32 sample 10 | 2.027 to 52.01 ppm/C |
-| Fast-mode wake-up, EN rising to VREF within 0.5 % of final, 5 pF load | at most 2 us | 1.902 us | slow_cold temp=100 vdd=1.08 | 0.9792 to 1.902 us |
-| Low-power wake-up, EN rising to VREF within 0.5 % of final, 5 pF load | at most 25 us | 1.865 us | slow_cold temp=100 vdd=1.08 | 0.9353 to 1.865 us |
+| Box-method tempco after trim, fast mode, -20..100 C, at each supply | at most 60 ppm/C | 51.31 ppm/C | tt temp=27 vdd=1.32 sample 10 | 4.016 to 51.31 ppm/C |
+| Box-method tempco after trim, low-power mode, -20..100 C, at each supply | at most 60 ppm/C | 52.17 ppm/C | fast_hot temp=27 vdd=1.32 sample 10 | 2.022 to 52.17 ppm/C |
+| Stretch: box-method tempco after trim, fast mode | at most 30 ppm/C | 51.31 ppm/C, missed | tt temp=27 vdd=1.32 sample 10 | 4.016 to 51.31 ppm/C |
+| Stretch: box-method tempco after trim, low-power mode | at most 30 ppm/C | 52.17 ppm/C, missed | fast_hot temp=27 vdd=1.32 sample 10 | 2.022 to 52.17 ppm/C |
+| Fast-mode wake-up, EN rising to VREF within 0.5 % of final, 5 pF load | at most 2 us | 1.876 us | slow_cold temp=100 vdd=1.08 | 0.8873 to 1.876 us |
+| Low-power wake-up, EN rising to VREF within 0.5 % of final, 5 pF load | at most 25 us | 1.839 us | slow_cold temp=100 vdd=1.08 | 0.8701 to 1.839 us |
 | Supply current, fast mode, typical, 1.2 V, 27 C | at most 50 uA | 28.01 uA | tt | 28.01 to 28.01 uA |
 | Supply current, low-power mode, typical, 1.2 V, 27 C | at most 25 uA | 21.5 uA | tt | 21.5 to 21.5 uA |
-| Power-down supply current (EN low), fast corner, 1.32 V, 100 C, FAST pin low and high | at most 100 nA | 29.21 nA | fast_hot fast=1 | 29.21 to 29.21 nA |
-| Loop phase margin, fast mode | at least 50 deg | 50.95 deg | fast_hot temp=-20 vdd=1.32 | 50.95 to 62.78 deg |
-| Loop phase margin, low-power mode | at least 50 deg | 77.94 deg | fast_hot temp=100 vdd=1.32 | 77.94 to 81.55 deg |
-| Start-up, fast mode, supply ramp 1 us with EN high: |VREF error| 2 us after the ramp | at most 0.5 % | 0.2133 % | slow_cold temp=100 vdd=1.08 | 0.0028 to 0.2133 % |
-| Start-up, low-power mode, supply ramp 1 us with EN high: |VREF error| 25 us after the ramp | at most 0.5 % | 0.09293 % | tt temp=-20 vdd=1.32 | 0.0096 to 0.09293 % |
-| Start-up, fast mode, supply ramp 1 ms with EN high: |VREF error| 2 us after the ramp | at most 0.5 % | 0.00059 % | slow_cold temp=100 vdd=1.32 | 7.1e-05 to 0.00059 % |
-| Start-up, low-power mode, supply ramp 1 ms with EN high: |VREF error| 25 us after the ramp | at most 0.5 % | 0.0017 % | slow_cold temp=100 vdd=1.32 | 0.00016 to 0.0017 % |
-| Start-up, fast mode, 1 us supply ramp, slow and cold at 1.08 V, over mismatch: |VREF error| 2 us after the ramp | at most 0.5 % | 0.2156 % | slow_cold temp=-20 vdd=1.08 sample 1 | 0.1505 to 0.2156 % |
-| Start-up, low-power mode, 1 us supply ramp, slow and cold at 1.08 V, over mismatch: |VREF error| 25 us after the ramp | at most 0.5 % | 0.06309 % | slow_cold temp=-20 vdd=1.08 sample 1 | 0.04291 to 0.06309 % |
-| Verilog-A model's fast-mode wake-up time against the transistors', |difference| in % | at most 15 % | 9.236 % | tt | 0.3436 to 9.236 % |
+| Power-down supply current (EN low), fast corner, 1.32 V, 100 C, FAST pin low and high | at most 100 nA | 29.24 nA | fast_hot fast=1 | 29.24 to 29.24 nA |
+| Loop phase margin, fast mode | at least 50 deg | 50.94 deg | fast_hot temp=-20 vdd=1.32 | 50.94 to 62.76 deg |
+| Loop phase margin, low-power mode | at least 50 deg | 77.93 deg | fast_hot temp=100 vdd=1.32 | 77.93 to 81.55 deg |
+| Start-up, fast mode, supply ramp 1 us with EN high: \|VREF error\| 2 us after the ramp | at most 0.5 % | 0.2121 % | slow_cold temp=100 vdd=1.08 | 0.002829 to 0.2121 % |
+| Start-up, low-power mode, supply ramp 1 us with EN high: \|VREF error\| 25 us after the ramp | at most 0.5 % | 0.09294 % | tt temp=-20 vdd=1.32 | 0.009554 to 0.09294 % |
+| Start-up, fast mode, supply ramp 1 ms with EN high: \|VREF error\| 2 us after the ramp | at most 0.5 % | 0.0005832 % | slow_cold temp=100 vdd=1.32 | 7.951e-05 to 0.0005832 % |
+| Start-up, low-power mode, supply ramp 1 ms with EN high: \|VREF error\| 25 us after the ramp | at most 0.5 % | 0.001622 % | slow_cold temp=100 vdd=1.32 | 0.0001637 to 0.001622 % |
+| Start-up, fast mode, 1 us supply ramp, slow and cold at 1.08 V, over mismatch: \|VREF error\| 2 us after the ramp | at most 0.5 % | 0.2158 % | slow_cold temp=-20 vdd=1.08 sample 1 | 0.1511 to 0.2158 % |
+| Start-up, low-power mode, 1 us supply ramp, slow and cold at 1.08 V, over mismatch: \|VREF error\| 25 us after the ramp | at most 0.5 % | 0.0631 % | slow_cold temp=-20 vdd=1.08 sample 1 | 0.04293 to 0.0631 % |
+| Verilog-A model's fast-mode wake-up time against the transistors', \|difference\| in % | at most 15 % | 13.92 % | tt | 1.272 to 13.92 % |
 | Stretch: PSRR at 100 kHz, fast mode | at least 30 dB | 35.9 dB | slow_cold | 35.9 to 39.31 dB |
-| Fast-mode wake-up when EN rises again 20 to 150 ns after it fell, to within 0.5 % of final, 5 pF load | at most 2 us | 1.963 us | slow_cold off=150n temp=100 vdd=1.08 | 0.8802 to 1.963 us |
-| Fast-mode wake-up when EN rises again 20 to 150 ns after it fell: peak of VREF above its final value | at most 30 mV | 27.23 mV | fast_hot off=20n temp=-20 vdd=1.32 | 0 to 27.23 mV |
+| Fast-mode wake-up when EN rises again 20 ns to 10 us after it fell, to within 0.5 % of final, 5 pF load | at most 2 us | 1.912 us | slow_cold off=1u temp=100 vdd=1.08 | 0.7974 to 1.912 us |
+| Fast-mode wake-up when EN rises again 20 ns to 10 us after it fell: peak of VREF above its final value | at most 30 mV | 22.81 mV | fast_hot off=20n temp=-20 vdd=1.32 | 0 to 22.81 mV |
 | VREF at trim code 2, fast mode, 27 C, 1.2 V: mean plus three sigma over mismatch at most 600 mV | at most 600 mV | 585 mV | slow_cold temp=27 vdd=1.2, 3sigma of 10 samples | 560.1 to 585 mV |
 | VREF at trim code 29, fast mode, 27 C, 1.2 V: mean minus three sigma over mismatch at least 600 mV | at least 600 mV | 613.8 mV | fast_hot temp=27 vdd=1.2, 3sigma of 10 samples | 613.8 to 639.9 mV |
-| Fast-mode wake-up: peak of VREF above its final value | at most 30 mV | 2.032 mV | slow_cold temp=100 vdd=1.32 | 0 to 2.032 mV |
-| Low-power wake-up: peak of VREF above its final value | at most 30 mV | 2.662 mV | slow_cold temp=100 vdd=1.32 | 0.559 to 2.662 mV |
-| Start-up, fast mode, 1 us supply ramp: peak of VREF above its final value | at most 30 mV | 0.00038 mV | slow_cold temp=-20 vdd=1.32 | 0 to 0.00038 mV |
-| Start-up, low-power mode, 1 us supply ramp: peak of VREF above its final value | at most 30 mV | 1.645 mV | fast_hot temp=27 vdd=1.08 | 0.5335 to 1.645 mV |
-| Start-up, fast mode, 1 ms supply ramp: peak of VREF above its final value | at most 30 mV | 201 mV, missed | slow_cold temp=-20 vdd=1.32 | 0.0031 to 201 mV |
+| Fast-mode wake-up: peak of VREF above its final value | at most 30 mV | 4.176 mV | slow_cold temp=100 vdd=1.32 | 0 to 4.176 mV |
+| Low-power wake-up: peak of VREF above its final value | at most 30 mV | 4.879 mV | slow_cold temp=27 vdd=1.32 | 0.617 to 4.879 mV |
+| Start-up, fast mode, 1 us supply ramp: peak of VREF above its final value | at most 30 mV | 0.001247 mV | slow_cold temp=-20 vdd=1.32 | 0 to 0.001247 mV |
+| Start-up, low-power mode, 1 us supply ramp: peak of VREF above its final value | at most 30 mV | 1.645 mV | fast_hot temp=27 vdd=1.08 | 0.5344 to 1.645 mV |
+| Start-up, fast mode, 1 ms supply ramp: peak of VREF above its final value | at most 30 mV | 201 mV, missed | slow_cold temp=-20 vdd=1.32 | 0.003168 to 201 mV |
 | Start-up, low-power mode, 1 ms supply ramp: peak of VREF above its final value | at most 30 mV | 152.3 mV, missed | slow_cold temp=-20 vdd=1.32 | 0 to 152.3 mV |
-| Dc line regulation of VREF, fast mode, code 16, 1.08 to 1.32 V | no limit | -3.099 mV/V | tt temp=-20 | -3.444 to 1.187 mV/V |
-| FAST falling with EN high: largest |VREF - low-power final| after the change, 5 pF load | at most 6 mV | 1.723 mV | fast_hot temp=27 vdd=1.08 | 0.5485 to 1.723 mV |
-| FAST rising with EN high: largest |VREF - fast final| after the change, 5 pF load | at most 6 mV | 1.756 mV | fast_hot temp=27 vdd=1.08 | 0.8728 to 1.756 mV |
+| Dc line regulation of VREF, fast mode, code 16, 1.08 to 1.32 V | no limit | -3.099 mV/V | tt temp=-20 | -3.444 to 1.188 mV/V |
+| FAST falling with EN high: largest \|VREF - low-power final\| after the change, 5 pF load | at most 6 mV | 1.723 mV | fast_hot temp=27 vdd=1.08 | 0.5486 to 1.723 mV |
+| FAST rising with EN high: largest \|VREF - fast final\| after the change, 5 pF load | at most 6 mV | 1.756 mV | fast_hot temp=27 vdd=1.08 | 0.8728 to 1.756 mV |
 | FAST rising with EN high: VREF back within 0.5 % of the fast final, 5 pF load | at most 2 us | 0 us | tt temp=-20 vdd=1.08 | 0 to 0 us |
 | FAST falling with EN high: VREF back within 0.5 % of the low-power final, 5 pF load | at most 25 us | 0 us | tt temp=-20 vdd=1.08 | 0 to 0 us |
 | VREF of the Verilog-A model (a model figure), parameters from this corner's block simulations: code 16, fast mode, 27 C, the corner's supply | 570 to 630 mV | 603.7 mV | slow_cold | 597.9 to 603.7 mV |
@@ -121,11 +121,13 @@ No parameter is taken from the wake-up that the model is then compared on.
 | Loop crossover, fast and low-power mode | 659 kHz and 103 kHz |
 | Output resistance | 39.2 kOhm |
 
-The model's fast-mode wake-up agrees with the transistors within 9.2 % at tt,
-27 C, 1.2 V (model 1.457 us, transistors 1.334 us), 0.3 % at slow_cold and
-3.0 % at fast_hot (model bench in the sign-off run above). It is slow at tt
-because its delay counts only the start-up sink's charge on VG and not the
-boost that charges VA at the same time. Its low-power wake-up is not compared.
+The model's fast-mode wake-up agrees with the transistors within 13.9 % at
+tt, 27 C, 1.2 V (model 1.457 us, transistors 1.279 us), 1.3 % at slow_cold and
+2.8 % at fast_hot (model bench in the sign-off run above), against the
+specification's 15 %. It is slow at tt because its delay counts only the
+start-up sink's charge on VG, and neither the boost that charges VA at the
+same time nor the amplifier, which drives VG down with the sink from the
+first nanoseconds. Its low-power wake-up is not compared.
 
 Records through the model, outside CI (`make model-trim`, `make model-psrr`):
 
@@ -144,8 +146,9 @@ The model's supply rejection at tt is 60.0 dB at 1 kHz, 57.8 dB at 10 kHz,
 41.7 dB at 100 kHz, 30.1 dB at 1 MHz and 33.5 dB at 10 MHz. At 100 kHz it is
 2.4 dB above the transistors' 39.3 dB (psrr bench, tt). Near the loop's
 crossover the transistors dip further, which the model, with the loop as one
-pole, does not show. These records were made with `make model-trim` and
-`make model-psrr` on commit 4a87efa.
+pole, does not show. The step record was made with `make model-trim` on
+commit 4a87efa, before the start-up last changed, and the PSRR record with
+`make model-psrr` on commit 32ee4a8.
 
 ![PSRR against frequency](datasheet_psrr.png)
 
@@ -181,7 +184,8 @@ tempco rows are judged sample by sample.
 
 ## Main curves
 
-VREF after trim over temperature, ten samples at each corner:
+The curves come from the sign-off run above, core extracted. VREF after
+trim over temperature, ten samples at each corner:
 
 ![VREF over temperature](datasheet_tempco.png)
 
@@ -219,7 +223,7 @@ their best figures and are repeated here. The crossings are recorded in
 | Item | Figure | Limit | Cause |
 |---|---|---|---|
 | Peak above final under a 1 ms supply ramp | 201 mV (fast), 152 mV (low power), slow_cold, -20 C | 30 mV | reached while VDD passes 0.87 V, below the operating range, where the core mirror has no headroom and the output mirror still has |
-| Wake-up peak at ss MOS with bcs passives and bipolars | 54.0 mV, -20 C, 1.32 V | 30 mV | crossing outside the three corners: the start-up's stop compares an nmos threshold with a resistor current, which the crossing moves apart; three recorded attempts |
+| Wake-up peak at ss MOS with bcs passives and bipolars | 57.2 mV, -20 C, 1.32 V | 30 mV | crossing outside the three corners: the start-up's stop compares an nmos threshold with a resistor current, which the crossing moves apart; three recorded attempts |
 
 At the end of the 1 ms ramp VREF lies within 0.002 % of its final value at
 every corner and point.
