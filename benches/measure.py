@@ -85,6 +85,17 @@ def require_increasing(path, scale, strict):
 
 # settling
 
+def time_trace(time, values, what):
+    """time and values as float arrays, of one length of two or more, with time never decreasing."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError(f"{what}: time and values must have the same length, two or more")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{what}: time is not increasing")
+    return time, values
+
+
 def settling_time(time, values, final, tol, t0, hold=0.0):
     """Time from t0 until the trace last leaves the band |v - final| <= tol*|final|.
 
@@ -93,12 +104,7 @@ def settling_time(time, values, final, tol, t0, hold=0.0):
     leaves it only before t0, or stays inside for less than hold at the end of
     the record has no settling time and raises MeasureError.
     """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if len(time) != len(values) or len(time) < 2:
-        raise MeasureError("settling: time and values must have the same length, two or more")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("settling: time is not increasing")
+    time, values = time_trace(time, values, "settling")
     if not (tol > 0 and final != 0):
         raise MeasureError("settling: tolerance must be positive and the final value non-zero")
 
@@ -128,12 +134,7 @@ def settling_time(time, values, final, tol, t0, hold=0.0):
 
 def last_rising_crossing(time, values, level):
     """Time of the last upward crossing of level, interpolated between the samples on either side."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if len(time) != len(values) or len(time) < 2:
-        raise MeasureError("edge: time and values must have the same length, two or more")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("edge: time is not increasing")
+    time, values = time_trace(time, values, "edge")
     rising = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
     if not len(rising):
         raise MeasureError(f"edge: the trace never rises through {level:.6g}")
@@ -144,12 +145,7 @@ def last_rising_crossing(time, values, level):
 
 def peak_above(time, values, final, t0):
     """Largest excursion of the trace above final from t0 on, or zero where it never rises above final."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if len(time) != len(values) or len(time) < 2:
-        raise MeasureError("peak: time and values must have the same length, two or more")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("peak: time is not increasing")
+    time, values = time_trace(time, values, "peak")
     after = time >= t0
     if not after.any():
         raise MeasureError(f"peak: the record ends at {time[-1]:.6g} s, before t0 = {t0:.6g} s")
@@ -276,12 +272,7 @@ def loop_margins(freq, gain):
 
 def window(time, values, start, stop):
     """Samples of a record from start to stop, both included. The record must cover the whole window."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if len(time) != len(values) or len(time) < 2:
-        raise MeasureError("window: time and values must have the same length, two or more")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("window: time is not increasing")
+    time, values = time_trace(time, values, "window")
     if not start < stop:
         raise MeasureError(f"window: start {start:.6g} s is not before stop {stop:.6g} s")
     # a slack far below any time step, for ends that were written in decimal

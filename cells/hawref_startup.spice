@@ -73,10 +73,10 @@ XMSE sink EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * over the empty VA and the amplifier would start by holding the core off.
 * VB goes as well, so that every wake-up starts as the first one does.
 * VA's pull at minimum length for the lowest lv leakage while enabled. thick
-* oxide on VB, because an lv pull there leaked 0.6 nA at ff and 100 C and
-* raised VREF by 0.4 mV. TAP follows VB through a thick-oxide switch. pulled
-* to VSS instead, TAP stalled the solver with EN low at ss MOS, bcs passives,
-* 100 C and 1.32 V, and lv switches to VB or VA each stopped one sign-off run
+* oxide on VB, because an lv pull there leaks 0.6 nA at ff and 100 C and
+* raises VREF by 0.4 mV. TAP follows VB through a thick-oxide switch, which
+* stays off while the supply ramps with EN. the forms tried before it stalled
+* the solver at one point or another (design failures)
 XMDP enb EN VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMDN enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMDA VA enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
