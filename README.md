@@ -107,9 +107,10 @@ The project needs `signoff`, the sign-off tool of this workplace, on the path
 limits, with ten fixed-seed mismatch samples where a row asks for them, and
 holds each figure to the specification. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. The last CI run took 46 minutes from a fresh clone on 8 cores, of
-which the specification's rows took 2395 s and the two planted circuit faults
-225 s. It ended in SIGNOFF OPEN for hawref and SIGNOFF PASS for
+list. The CI run of commit b5eefcf took 41 minutes from a fresh clone on 8
+cores, of which the specification's rows took 2138 s and the two planted
+circuit faults 180 s. Its figures match those of the run of 32ee4a8 in the
+datasheet to the four digits shown there. It ended in SIGNOFF OPEN for hawref and SIGNOFF PASS for
 hawref_core.
 
 ## Layout
